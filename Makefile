@@ -1,0 +1,40 @@
+# tittle-ram: make targets. `make` runs the main job, `make test` what CI runs.
+CONFIG  := signoff/tittle_ram.toml
+PYTHON  ?= python3
+BENCH   ?= array_rw
+CORNER  ?= tt
+DECKS   := benches/array_rw.sp benches/read_timing.sp benches/half_select.sp \
+           benches/wake.sp benches/standby.sp benches/read_energy.sp
+
+.PHONY: all main test pytest signoff sim decks setup clean
+
+# the main job: the whole array, checkerboard and inverse, both settings, at typical
+all: main
+main: setup
+	signoff sim $(CONFIG) array_rw --corner tt --at pattern=0,1 --at speed=0,1 --samples 0
+
+# what CI runs: the measurement tests, then the whole sign-off
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# one bench at one corner while designing: make sim BENCH=read_timing CORNER=ss_hot
+sim: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the macro-level decks are generated from their cycle lists; the generated files are
+# committed, and this target checks that they are current
+decks:
+	$(PYTHON) benches/gen/macro_benches.py
+	git diff --exit-code -- $(DECKS)
+
+# installs what the targets use on a fresh machine of this kind
+setup:
+	@bash tools/setup.sh
+
+clean:
+	rm -rf build

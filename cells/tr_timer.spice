@@ -1,0 +1,160 @@
+* tr_timer: bias mirror and current-starved delay chain of tittle-ram.
+* Ports: IBIAS SLEEP GO DECRDY SPEED WR WLEN SAE DONE VDD VSS
+*
+* IBIAS takes 20 uA from the bench mirror into an NMOS diode (NB). An NMOS leg
+* of a quarter of it (5 uA, DR8) feeds a PMOS diode (PB). NB starves the
+* pull-downs, PB the pull-ups of the chain. A chain half is a starved inverter
+* and a static inverter; only the edge that times is starved, the reset edge
+* is fast. Halves alternate: an N half (starved fall, discharges its node to
+* the next inverter's trip point Vm) and, after a polarity inverter, a P half
+* (starved rise, charges its node from 0 to Vm). With equal C/I in the two
+* halves a pair takes C*VDD/I, whatever Vm the skewed corners give.
+*
+* Bias units: every NMOS mirror device is a 0.5/0.5 unit (diode 4 units, leg 1,
+* starvers mu units, 5 uA each); every PMOS mirror device a 0.84/0.3 unit (diode
+* 1 unit at 5 uA, starvers mu units). Equal units keep the ratios at every
+* corner (a 0.5 um leg against a 2 um diode moved 4.2..5.7 uA over the corners).
+*
+* Timing (tt, block bench): tap1 = GO + one N half (6 units, ~0.2 ns);
+* WLS = WLEN = tap1.DECRDY; from WLS: pair A (4+4 units) -> T_F, SAE FAST
+* ~0.6 ns after WLEN; pair B (2+2) -> T_S, SAE SAFE ~1.4 ns; pair C (3+3) -> T_W,
+* end of a write pulse ~2.0 ns. WLEN = tap1.DECRDY./kill, kill = the selected
+* SAE tap in a read (WLEN falls with SAE), T_W in a write. SAE = the selected
+* tap, enabled by SPEED./WR.GO (no SAE in a write). DONE = kill + pair D (2+2)
+* (~0.85 ns), cleared by GO. GO falling clears SAE and DONE within 0.7 ns (the
+* enables and DONE carry GO) and WLEN at once (tap1).
+*
+* SLEEP = 1 (DR2): NB's diode is opened (gate cut from drain and pulled to
+* VSS), so no current flows into IBIAS; the 5 uA leg is then off and cut by a
+* series switch; PB goes to VDD through a PMOS of L = 0.3 um. GO is held low by
+* tr_ctrl in SLEEP, so every stage rests at its idle level, held by its fast
+* (unstarved) device. PMOS that block VDD from a node low in SLEEP have
+* L >= 0.3; PMOS whose drain is high in SLEEP (no Vds) may be 0.15.
+* Mirror lines (gate area estimate): NB 22 units, ~50 fF; PB 12 units, ~30 fF
+* (< 100 fF, DR3).
+
+* ---- gates (PMOS length lp: 0.3 where the PMOS blocks VDD from a node low in SLEEP) ----
+.subckt tr_timer_inv A Y VDD VSS wn=0.42 wp=0.84 lp=0.3
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends tr_timer_inv
+
+.subckt tr_timer_nand2 A B Y VDD VSS wn=0.84 wp=0.84 lp=0.3
+XNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB n1 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends tr_timer_nand2
+
+.subckt tr_timer_nand3 A B C Y VDD VSS wn=1.26 wp=0.84 lp=0.3
+XNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB n1 B n2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNC n2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends tr_timer_nand3
+
+* N half: IN rising is timed. Node a falls through the switch and the starving
+* NMOS below it (gate NB; mu units of 0.5/0.5 as the diode, 5 uA each). The
+* starver's source sits on VSS, so switching kicks NB only through its small
+* gate-drain overlap (a starver at the output would kick NB through Cgs each
+* time its source drops). The reset PMOS (on when idle, so L = 0.15) restores
+* a at once. The static inverter is the whole load of a. Idle: IN = 0, a = 1.
+.subckt tr_timer_nhalf IN OUT NB VDD VSS mu=2 wni=0.42 wpi=0.63
+XPR  a  IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNS  a  IN x   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNST x  NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m={mu} ad=0.0725 as=0.0725 pd=0.79 ps=0.79 $ fingers share diffusions
+XI a OUT VDD VSS tr_timer_inv wn={wni} wp={wpi} lp=0.3
+.ends tr_timer_nhalf
+
+* P half: IN falling is timed. Node a rises through the switch and the starving
+* PMOS above it (gate PB; mu units of 0.84/0.3 as the PMOS diode, 5 uA each),
+* source on VDD; the reset NMOS restores a at once. Idle: IN = 1, a = 0.
+.subckt tr_timer_phalf IN OUT PB VDD VSS mu=2
+XPST y  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 m={mu} ad=0.12 as=0.12 pd=1.13 ps=1.13 $ fingers share diffusions
+XPS  a  IN y   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNR  a  IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI a OUT VDD VSS tr_timer_inv wn=0.42 wp=0.42 lp=0.15
+.ends tr_timer_phalf
+
+* a pair: N half, polarity inverter, P half, polarity inverter (non-inverting)
+.subckt tr_timer_pair IN OUT NB PB VDD VSS mn=2 mp=2
+XH1 IN  o1  NB VDD VSS tr_timer_nhalf mu={mn}
+XI1 o1  o1b VDD VSS tr_timer_inv wn=0.42 wp=0.84 lp=0.15
+XH2 o1b o2b PB VDD VSS tr_timer_phalf mu={mp}
+XI2 o2b OUT VDD VSS tr_timer_inv wn=0.84 wp=2.52 lp=0.3 $ a tap: drives the next pair and the tap gates
+.ends tr_timer_pair
+
+* AOI22: Y = not(A1.A2 + B1.B2). Output idle high, so its PMOS never block VDD
+* in SLEEP and may be L = 0.15.
+.subckt tr_timer_aoi22 A1 A2 B1 B2 Y VDD VSS wn=0.84 wp=1.68
+XNA1 Y A1 na VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNA2 na A2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB1 Y B1 nb VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB2 nb B2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XPA1 pm A1 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPA2 pm A2 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB1 Y B1 pm VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB2 Y B2 pm VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends tr_timer_aoi22
+
+* AOI222: Y = not(A1.A2 + B1.B2 + C1.C2), output idle high (PMOS L = 0.15).
+.subckt tr_timer_aoi222 A1 A2 B1 B2 C1 C2 Y VDD VSS wn=0.84 wp=1.68
+XNA1 Y A1 na VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNA2 na A2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB1 Y B1 nb VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB2 nb B2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNC1 Y C1 nc VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNC2 nc C2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XPA1 p1 A1 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPA2 p1 A2 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB1 p2 B1 p1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB2 p2 B2 p1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPC1 Y C1 p2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPC2 Y C2 p2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends tr_timer_aoi222
+
+.subckt tr_timer IBIAS SLEEP GO DECRDY SPEED WR WLEN SAE DONE VDD VSS
+* ---- sleep ----
+XISL SLEEP slb VDD VSS tr_timer_inv wn=0.42 wp=0.84 lp=0.3
+* ---- bias: the 4-unit NMOS diode sits at 0.76..0.85 V for 20 uA over the corners
+XND1  IBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reference diode: 4 units of 0.5/0.5 (5 uA each),
+XND2  IBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Vgs 0.76..0.85 V over the corners; every NMOS
+XND3  IBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror device is this unit, so the ratios hold
+XND4  IBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ at every corner (narrow-width effects cancel)
+XNDS  IBIAS slb NB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ diode closure, NMOS side (carries no DC)
+XPDS  IBIAS SLEEP NB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ diode closure, PMOS side (hot corners)
+XNBZ  NB SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SLEEP: NB line to VSS, diode off, pin opens
+XNL   nl NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:4 leg, one unit: 5 uA into the PMOS diode (DR8)
+XNLS  PB slb nl VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ SLEEP: opens the PMOS diode branch
+XPD   PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ PMOS diode, one unit of 0.84/0.3: PB 0.37 V at sf_cold
+XPBZ  PB slb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SLEEP: PB line to VDD (L = 0.3, off when awake)
+* ---- enables: WR and SPEED settle long before the taps; GO clears them ----
+XSPI SPEED spb VDD VSS tr_timer_inv
+XWRI WR wrb VDD VSS tr_timer_inv
+XENF SPEED wrb GO enfb VDD VSS tr_timer_nand3 lp=0.15 $ enables carry GO, so SAE falls within two gates of GO
+XENFI enfb enf VDD VSS tr_timer_inv wn=0.84 wp=1.68
+XENS spb wrb GO ensb VDD VSS tr_timer_nand3 lp=0.15
+XENSI ensb ens VDD VSS tr_timer_inv wn=0.84 wp=1.68
+* ---- tap1: one N half from GO ----
+XT1  GO t1 NB VDD VSS tr_timer_nhalf mu=6 wni=0.42 wpi=1.68 $ drives the WLS and WLEN gates
+* ---- WLS (chain start) and WLEN: the same gate depth from tap1 and DECRDY ----
+XWS  t1 DECRDY wlsb VDD VSS tr_timer_nand2
+XWSI wlsb wls VDD VSS tr_timer_inv wn=0.42 wp=0.84 lp=0.3
+XWL  t1 DECRDY kb wlenb VDD VSS tr_timer_nand3 wn=3 wp=4 lp=0.15 $ idle high: L = 0.15
+XWLI wlenb WLEN VDD VSS tr_timer_inv wn=3 wp=10 lp=0.3 $ 35 fF of AND gates in the decoder
+* ---- chain ----
+XPA wls tf NB PB VDD VSS tr_timer_pair mn=4 mp=4 $ T_F
+XPB tf  ts NB PB VDD VSS tr_timer_pair mn=2 mp=2 $ T_S
+XPC ts  tw NB PB VDD VSS tr_timer_pair mn=3 mp=3 $ T_W
+* ---- SAE (read only) and the end of the WLEN pulse ----
+XSA  enf tf ens ts saeb VDD VSS tr_timer_aoi22 wn=3 wp=2.5
+XSAI saeb SAE VDD VSS tr_timer_inv wn=3 wp=11 lp=0.3 $ 8 sense amplifiers, 50 fF
+XKL  enf tf ens ts WR tw kb VDD VSS tr_timer_aoi222 wn=2 wp=2
+XKLI kb end VDD VSS tr_timer_inv lp=0.3
+* ---- DONE: END + pair D, cleared by GO ----
+XPD2 end dr NB PB VDD VSS tr_timer_pair mn=2 mp=2
+XDN  dr GO doneb VDD VSS tr_timer_nand2
+XDNI doneb DONE VDD VSS tr_timer_inv wn=0.84 wp=1.68 lp=0.3
+.ends tr_timer

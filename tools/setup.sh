@@ -1,0 +1,15 @@
+#!/usr/bin/env bash
+# Installs what the make targets use on a fresh machine of this kind, and fails loudly when a
+# tool that the project cannot install itself (the simulators, the kit, signoff) is missing.
+set -euo pipefail
+missing=()
+for tool in signoff ngspice magic netgen klayout yosys iverilog; do
+    command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
+done
+[ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || missing+=("sky130A under PDK_ROOT")
+if [ ${#missing[@]} -gt 0 ]; then
+    echo "setup: missing on this machine: ${missing[*]}" >&2
+    exit 1
+fi
+# Python packages of the measurement code and its tests
+python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install --quiet numpy pytest
