@@ -10,53 +10,55 @@
 * every PA/PB line has settled, tracking corner and supply, and falls two gates after GO.
 *
 * Standby (WLEN = 0, all WL = 0, GO = 0, RA/RAB held): every PMOS that is then off with VDD across
-* it is at L = 0.3 um (predecoder NAND2 and line drivers hold any address; WL drivers; the
-* DECRDY inverter). The NAND3 outputs are all high in standby, so their PMOS see Vds = 0 and
+* it is at L = 0.2 um (predecoder NAND2 and line drivers hold any address; WL drivers; the
+* DECRDY inverter): 1.15 nA/um off at ff_hot (206 at L = 0.15, 0.007 at 0.3), 2/3 of the
+* width of an L = 0.3 device for the same drive and less than half its gate load. The NAND3
+* outputs are all high in standby, so their PMOS see Vds = 0 and
 * stay short. Wire estimates: a predecoded line runs along 16 rows (~70 um at 0.2 fF/um): 15 fF,
 * written here as a capacitor on each line and on the replica line alike.
 * Sizes in um. Diffusion 0.29 um per side: ad = as = 0.29*w, pd = ps = 2*(w + 0.29).
 
 * Predecoder NAND2, driving the line driver's gate (~20 fF). Both inputs switch together on
-* 0 -> 15: the 2-stack gets 3 um for that edge; PMOS 2/0.3 make the other edge (PA falling)
+* 0 -> 15: the 2-stack gets 3 um for that edge; PMOS 1.34/0.2 make the other edge (PA falling)
 * faster than the rising one that the replica copies. A flop output sees two of these: ~18 fF.
 .subckt tr_rowdec_nand2 A B Y VDD VSS
-XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.34 l=0.2 ad=0.389 as=0.389 pd=3.26 ps=3.26
+XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.34 l=0.2 ad=0.389 as=0.389 pd=3.26 ps=3.26
 XN1 Y A N1 VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN2 N1 B VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends tr_rowdec_nand2
 
 * Predecoded-line driver: 4 NAND3 inputs (~9 fF each) + 15 fF wire = ~50 fF.
 .subckt tr_rowdec_lined A Y VDD VSS
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends tr_rowdec_lined
 
 * Row gate NAND3: PA at the bottom (settles first), WLEN at the top (arrives last, fastest input).
-* NMOS 6 um each to pull the driver gate (~45 fF) down in ~50 ps at ss_hot; PMOS 1.5 um (the WL
-* falling edge, at SAE). WLEN sees 16 of these: ~150 fF.
+* NMOS 3 um each to pull the driver gate (~25 fF) down in ~50 ps at ss_hot; PMOS 1.0 um (the WL
+* falling edge, at SAE). WLEN sees 16 of these: ~80 fF.
 .subckt tr_rowdec_nand3 PA PB WLEN Y VDD VSS
-XP1 Y PA   VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XP2 Y PB   VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XP3 Y WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XN3 Y WLEN N2 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XN2 N2 PB  N1 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XN1 N1 PA VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XP1 Y PA   VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 Y PB   VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3 Y WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3 Y WLEN N2 VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN2 N2 PB  N1 VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN1 N1 PA VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends tr_rowdec_nand3
 
-* One row: NAND3 and the WL driver. The driver PMOS is off in standby (WL = 0): L = 0.3 um, and
-* 16 um of it for a 10-90 % rise <= 0.15 ns into 40 fF + 200 ohm at ss_hot (55 uA/um there;
-* 8 um gave 0.20 ns). NMOS 4 um holds WL low against the bitlines' coupling and pulls it off at SAE.
+* One row: NAND3 and the WL driver. The driver PMOS is off in standby (WL = 0): L = 0.2 um, and
+* 11 um of it for a 10-90 % rise <= 0.15 ns into 40 fF + 200 ohm at ss_hot (0.118 ns; at L = 0.3,
+* 8 um gave 0.20 ns and 16 um 0.126 ns). NMOS 4 um holds WL low against the bitlines' coupling and pulls it off at SAE.
 .subckt tr_rowdec_row PA PB WLEN WL VDD VSS
 XG PA PB WLEN WLB VDD VSS tr_rowdec_nand3
-XP WL WLB VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP WL WLB VDD VDD sky130_fd_pr__pfet_01v8 w=11.0 l=0.2 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XN WL WLB VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tr_rowdec_row
 
 * Margin stage (DECRDY): a small NAND2 and one inverter, about 0.13 ns at ff_hot and 0.25 ns at
 * ss_hot (three inverters gave 0.21 / 0.41 ns: more than the >= 0.1 ns needs, and late WLEN).
 * In standby (GO = 0) NAND2 out = 1 and DECRDY = 0: the inverter's PMOS is off with VDD across it
-* (L = 0.3, 3 um to drive DECRDY into the timer's AND); the NAND2's PMOS are both on.
+* (L = 0.2, 2 um to drive DECRDY into the timer's AND); the NAND2's PMOS are both on.
 .subckt tr_rowdec_nand2m A B Y VDD VSS
 XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,7 +66,7 @@ XN1 Y A N1 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 XN2 N1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tr_rowdec_nand2m
 .subckt tr_rowdec_invm A Y VDD VSS
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends tr_rowdec_invm
 

@@ -15,10 +15,13 @@
 * 1 unit at 5 uA, starvers mu units). Equal units keep the ratios at every
 * corner (a 0.5 um leg against a 2 um diode moved 4.2..5.7 uA over the corners).
 *
-* Timing (tt, block bench): tap1 = GO + one N half (6 units, ~0.2 ns);
-* WLS = WLEN = tap1.DECRDY; from WLS: pair A (4+4 units) -> T_F, SAE FAST
-* ~0.6 ns after WLEN; pair B (2+2) -> T_S, SAE SAFE ~1.4 ns; pair C (3+3) -> T_W,
-* end of a write pulse ~2.0 ns. WLEN = tap1.DECRDY./kill, kill = the selected
+* Timing (tt, block bench ctrl_timer): tap1 = GO + one N half (6 units, ~0.2 ns);
+* WLS = WLEN = tap1.DECRDY; from WLS: pair A (12+12 units) -> T_F, SAE FAST
+* 0.41 ns after WLEN (0.30 ff_hot, 0.60 ss_hot); pair B (1+1) -> T_S, SAE SAFE
+* 1.55 ns (1.33 to 1.92 over the corners); pair C (3+3) -> T_W, end of a write
+* pulse ~2.0 ns. Pair A is short because the cell gives far more than the
+* 100 mV that FAST needs (0.9 V at SAE at ss_hot): a longer one only burns
+* bitline energy (DR8); most of what is left is the static gates around it. WLEN = tap1.DECRDY./kill, kill = the selected
 * SAE tap in a read (WLEN falls with SAE), T_W in a write. SAE = the selected
 * tap, enabled by SPEED./WR.GO (no SAE in a write). DONE = kill + pair D (2+2)
 * (~0.85 ns), cleared by GO. GO falling clears SAE and DONE within 0.7 ns (the
@@ -29,24 +32,25 @@
 * series switch; PB goes to VDD through a PMOS of L = 0.3 um. GO is held low by
 * tr_ctrl in SLEEP, so every stage rests at its idle level, held by its fast
 * (unstarved) device. PMOS that block VDD from a node low in SLEEP have
-* L >= 0.3; PMOS whose drain is high in SLEEP (no Vds) may be 0.15.
-* Mirror lines (gate area estimate): NB 22 units, ~50 fF; PB 12 units, ~30 fF
+* L = 0.2 (1.15 nA/um off at ff_hot; 206 at L = 0.15, 0.007 at 0.3); PMOS whose
+* drain is high in SLEEP (no Vds) may be 0.15. The mirror, starving and SLEEP-switch PMOS keep 0.3.
+* Mirror lines (gate area estimate): NB 29 units, ~65 fF; PB 19 units, ~50 fF
 * (< 100 fF, DR3).
 
-* ---- gates (PMOS length lp: 0.3 where the PMOS blocks VDD from a node low in SLEEP) ----
-.subckt tr_timer_inv A Y VDD VSS wn=0.42 wp=0.84 lp=0.3
+* ---- gates (PMOS length lp: 0.2 where the PMOS blocks VDD from a node low in SLEEP) ----
+.subckt tr_timer_inv A Y VDD VSS wn=0.42 wp=0.84 lp=0.2
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends tr_timer_inv
 
-.subckt tr_timer_nand2 A B Y VDD VSS wn=0.84 wp=0.84 lp=0.3
+.subckt tr_timer_nand2 A B Y VDD VSS wn=0.84 wp=0.84 lp=0.2
 XNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XNB n1 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends tr_timer_nand2
 
-.subckt tr_timer_nand3 A B C Y VDD VSS wn=1.26 wp=0.84 lp=0.3
+.subckt tr_timer_nand3 A B C Y VDD VSS wn=1.26 wp=0.84 lp=0.2
 XNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XNB n1 B n2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XNC n2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -61,11 +65,11 @@ XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} 
 * gate-drain overlap (a starver at the output would kick NB through Cgs each
 * time its source drops). The reset PMOS (on when idle, so L = 0.15) restores
 * a at once. The static inverter is the whole load of a. Idle: IN = 0, a = 1.
-.subckt tr_timer_nhalf IN OUT NB VDD VSS mu=2 wni=0.42 wpi=0.63
+.subckt tr_timer_nhalf IN OUT NB VDD VSS mu=2 wni=0.42 wpi=0.42
 XPR  a  IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNS  a  IN x   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNST x  NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m={mu} ad=0.0725 as=0.0725 pd=0.79 ps=0.79 $ fingers share diffusions
-XI a OUT VDD VSS tr_timer_inv wn={wni} wp={wpi} lp=0.3
+XI a OUT VDD VSS tr_timer_inv wn={wni} wp={wpi} lp=0.2
 .ends tr_timer_nhalf
 
 * P half: IN falling is timed. Node a rises through the switch and the starving
@@ -83,7 +87,7 @@ XI a OUT VDD VSS tr_timer_inv wn=0.42 wp=0.42 lp=0.15
 XH1 IN  o1  NB VDD VSS tr_timer_nhalf mu={mn}
 XI1 o1  o1b VDD VSS tr_timer_inv wn=0.42 wp=0.84 lp=0.15
 XH2 o1b o2b PB VDD VSS tr_timer_phalf mu={mp}
-XI2 o2b OUT VDD VSS tr_timer_inv wn=0.84 wp=2.52 lp=0.3 $ a tap: drives the next pair and the tap gates
+XI2 o2b OUT VDD VSS tr_timer_inv wn=0.84 wp=1.68 lp=0.2 $ a tap: drives the next pair and the tap gates
 .ends tr_timer_pair
 
 * AOI22: Y = not(A1.A2 + B1.B2). Output idle high, so its PMOS never block VDD
@@ -138,23 +142,23 @@ XENFI enfb enf VDD VSS tr_timer_inv wn=0.84 wp=1.68
 XENS spb wrb GO ensb VDD VSS tr_timer_nand3 lp=0.15
 XENSI ensb ens VDD VSS tr_timer_inv wn=0.84 wp=1.68
 * ---- tap1: one N half from GO ----
-XT1  GO t1 NB VDD VSS tr_timer_nhalf mu=6 wni=0.42 wpi=1.68 $ drives the WLS and WLEN gates
+XT1  GO t1 NB VDD VSS tr_timer_nhalf mu=6 wni=0.42 wpi=1.12 $ drives the WLS and WLEN gates
 * ---- WLS (chain start) and WLEN: the same gate depth from tap1 and DECRDY ----
 XWS  t1 DECRDY wlsb VDD VSS tr_timer_nand2
-XWSI wlsb wls VDD VSS tr_timer_inv wn=0.42 wp=0.84 lp=0.3
+XWSI wlsb wls VDD VSS tr_timer_inv wn=0.42 wp=0.56 lp=0.2
 XWL  t1 DECRDY kb wlenb VDD VSS tr_timer_nand3 wn=3 wp=4 lp=0.15 $ idle high: L = 0.15
-XWLI wlenb WLEN VDD VSS tr_timer_inv wn=3 wp=10 lp=0.3 $ 35 fF of AND gates in the decoder
+XWLI wlenb WLEN VDD VSS tr_timer_inv wn=3 wp=6.7 lp=0.2 $ ~80 fF of NAND3 gates in the decoder and 18 fF of wire
 * ---- chain ----
-XPA wls tf NB PB VDD VSS tr_timer_pair mn=4 mp=4 $ T_F
-XPB tf  ts NB PB VDD VSS tr_timer_pair mn=2 mp=2 $ T_S
+XPA wls tf NB PB VDD VSS tr_timer_pair mn=12 mp=12 $ T_F: short; the cell gives far more than FAST needs (DR8 energy)
+XPB tf  ts NB PB VDD VSS tr_timer_pair mn=1 mp=1 $ T_S: SAFE ~1.55 ns after WLEN at tt
 XPC ts  tw NB PB VDD VSS tr_timer_pair mn=3 mp=3 $ T_W
 * ---- SAE (read only) and the end of the WLEN pulse ----
 XSA  enf tf ens ts saeb VDD VSS tr_timer_aoi22 wn=3 wp=2.5
-XSAI saeb SAE VDD VSS tr_timer_inv wn=3 wp=11 lp=0.3 $ 8 sense amplifiers, 50 fF
+XSAI saeb SAE VDD VSS tr_timer_inv wn=3 wp=7.4 lp=0.2 $ 8 sense amplifiers, 50 fF
 XKL  enf tf ens ts WR tw kb VDD VSS tr_timer_aoi222 wn=2 wp=2
-XKLI kb end VDD VSS tr_timer_inv lp=0.3
+XKLI kb end VDD VSS tr_timer_inv lp=0.2
 * ---- DONE: END + pair D, cleared by GO ----
 XPD2 end dr NB PB VDD VSS tr_timer_pair mn=2 mp=2
 XDN  dr GO doneb VDD VSS tr_timer_nand2
-XDNI doneb DONE VDD VSS tr_timer_inv wn=0.84 wp=1.68 lp=0.3
+XDNI doneb DONE VDD VSS tr_timer_inv wn=0.84 wp=1.12 lp=0.2
 .ends tr_timer

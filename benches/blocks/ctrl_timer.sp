@@ -138,8 +138,10 @@ Cd7 din7 0 5f
 .meas tran done_after_sae param='t_done-t_sae'
 .meas tran preb_fall_after_done param='t_preb_fall-t_done'
 .meas tran reset_after_go_fall param='max(t_sae_reset,t_done_reset)-t_go_fall'
-.meas tran preb_rise_ns trig v(pre_b) val='0.1*vdd' rise=1 targ v(pre_b) val='0.9*vdd' rise=1
-.meas tran preb_fall_ns trig v(pre_b) val='0.9*vdd' fall=1 targ v(pre_b) val='0.1*vdd' fall=1
+.meas tran preb_rise_s trig v(pre_b) val='0.1*vdd' rise=1 targ v(pre_b) val='0.9*vdd' rise=1
+.meas tran preb_fall_s trig v(pre_b) val='0.9*vdd' fall=1 targ v(pre_b) val='0.1*vdd' fall=1
+.meas tran preb_rise_ns param='preb_rise_s*1e9'
+.meas tran preb_fall_ns param='preb_fall_s*1e9'
 * ---- write (edge 20 ns) ----
 .meas tran t_go_wr_abs when v(go)='vdd/2' rise=2
 .meas tran t_go_wr param='(t_go_wr_abs-tc2)*1e9'

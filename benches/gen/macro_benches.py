@@ -349,7 +349,7 @@ def read_timing():
              "* until DONE lets the precharge back on (DR5), and the margin between the last moving\n"
              "* predecoded line and WLEN on a change of every row bit (DR7).")
     return deck("tittle-ram read_timing", about, {0: cyc}, False, {0: words}, body, saves,
-                step="0.05n")
+                step="0.1n")
 
 # ---------------------------------------------------------------- half_select
 
@@ -417,7 +417,9 @@ def standby():
     cyc += [Cycle("-", sleep=1) for _ in range(12)]          # edges 3..14: CLK stopped
     cyc += [Cycle("I", sleep=1) for _ in range(10)]          # edges 15..24: CLK running
     cyc += [Cycle("I") for _ in range(3)] + [Cycle("R", 5)]  # SLEEP falls 0.5 ns after edge 24
-    t1, t2, t3 = edge_time(15), edge_time(25), edge_time(27) + 5
+    # each window ends 1 ns before its stretch does: before CLK restarts at edge 15, and
+    # before SLEEP falls 0.5 ns after edge 24
+    t1, t2, t3 = edge_time(15) - 1.0, edge_time(24) - 1.0, edge_time(27) + 5
     body = ["let vh = v(vdd)[0] / 2",
             "let itot = -i(vdd) - i(vdda) + i(vibm)"]
     body += [f"meas tran ileak avg itot from={t1 - 20:.3f}n to={t1:.3f}n",
@@ -455,7 +457,8 @@ def read_energy():
     win = f"from={ta:.3f}n to={tb:.3f}n"
     body = ["let vh = v(vdd)[0] / 2", "let vs = v(vdd)[0]", "let pib = v(ibias) * i(vibm)"]
     for r in RAILS + ["vdda"]:
-        body.append(f"meas tran q_{r} integ i(v{r}) {win}")
+        src = r if r == "vdda" else "v" + r          # the sources are VVDDC ... and VDDA
+        body.append(f"meas tran q_{r} integ i({src}) {win}")
     body.append(f"meas tran e_pin integ pib {win}")
     body += q_checks({0: reads}, "errs")
     shares = [("e_ctrl_pj", "-q_vddc * vs"), ("e_timer_pj", "-q_vddt * vs + e_pin"),
@@ -469,8 +472,8 @@ def read_energy():
              "* flops and clock, timer with its reference pin, row decoder and wordlines, columns\n"
              "* (bitlines, data lines, sense amplifiers, write drivers), Q drivers, array rail.")
     return deck("tittle-ram read_energy", about, {0: cyc}, False, {0: words}, body,
-                [f"v(q{b})" for b in range(8)] + [f"i(v{r})" for r in RAILS + ["vdda"]] +
-                ["i(vibm)", "v(ibias)"], split=True, step="0.05n")
+                [f"v(q{b})" for b in range(8)] + [f"i(v{r})" for r in RAILS] + ["i(vdda)"] +
+                ["i(vibm)", "v(ibias)", "v(vdda)"], split=True)
 
 
 def main():

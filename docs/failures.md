@@ -1,8 +1,8 @@
 # Design failures
 
-Each failure met while designing, with its cause and its fix. Newest last.
+Each failure met while designing, with its cause and its fix, block by block.
 
-## tr_cell benches (snm, write_margin)
+## tr_cell and its benches (snm, write_margin)
 - **A deck that never used {vdd} was refused by signoff.** Cause: the cell runs from VDDA and the
   first decks fed everything from {vdda}. Fix: WL and the bitlines come from {vdd} (the
   periphery's levels), the cell from {vdda}.
@@ -13,6 +13,58 @@ Each failure met while designing, with its cause and its fix. Newest last.
 - **A comment claimed that a flip near the boundary ends within 3 ns.** Cause: a guess. Fix: it
   was measured (4.8 ns at 1 mV below the boundary, fs_hot, nominal) and the comment gives that.
 
-## Macro benches
-- **read_timing's reads gave no SAE in the first integration run (tt).** Cause: see below once
-  the control blocks were joined. Fix: see below.
+## tr_sa, tr_dout, tr_rowdec and their benches
+- **The SA's offset depended on the data it held (+-35 mV at tt).** Cause: SN/SP drove the top
+  NMOS of the SR latch's NAND stacks, so their load followed the held data; the first offset bench
+  hid it because its operating point left the latch metastable. Fix: SN/SP on the bottom NMOS;
+  the bench sets the latch to each state first and prints sa_memory_mv (now <= 1.8 mV).
+- **SA offset sigma 19 mV with latch NMOS of 1/0.3.** Cause: at a common mode near VDD the input
+  pair is in triode, so the latch NMOS count almost 1:1 at the input. Fix: latch NMOS sized by area
+  like the pair (3/0.3): sigma 8.4 mV.
+- **Wrong offsets at ss_hot from the sa_offset search.** Cause: the bisection bounds lived in each
+  transient's plot and vanished at `destroy all`. Fix: bounds in the const plot, the decision in a
+  `set` variable.
+- **WL rise 0.20 ns at ss_hot.** Cause: an 8/0.3 driver PMOS. Fix: a stronger driver (now 11/0.2,
+  0.118 ns).
+- **GO to DECRDY 0.65 ns at ss_hot.** Cause: a margin stage of three inverters. Fix: a NAND2 and
+  one inverter, still >= 0.13 ns of margin at ff_hot.
+- **A slow charging transient was read as standby leakage in the SA bench.** Cause: the current
+  was taken at 46 ns while the tail node still charged. Fix: measured from 180 to 200 ns.
+
+## tr_ctrl, tr_timer and their bench (ctrl_timer)
+- **A flop output sat mid-rail and drew 900 uA.** Cause: an internal node `q` and the port `Q`
+  are one node, since SPICE names ignore case. Fix: the node is `qi`.
+- **The P halves of the chain ran 40 % slow.** Cause: the starving PMOS sat at the output, and its
+  source kicked PB through Cgs at every switch. Fix: starvers on the rail, switch at the output.
+- **A 1:4 mirror leg gave 4.2 to 5.7 uA over the corners.** Cause: a 0.5 um leg against a 2 um
+  diode (narrow-width effect). Fix: one unit device for every mirror device, ratios by count.
+- **SAE fell 1.03 ns after GO.** Cause: SAE waited for the whole chain to reset. Fix: the SAE
+  enables and DONE carry GO; now <= 0.68 ns.
+- **GO led the last RA edge by up to 0.24 ns at ss_hot** (the decoder's replica would then start
+  early). Cause: the address flops' slave nodes carry their output inverters. Fix: GO leaves its
+  flop through four stages, the first weak: it trails RA by 68 to 153 ps.
+- **PRE_B rose in 0.255 ns at ss_hot.** Cause: a 16 um PMOS at L = 0.3. Fix: a larger last stage
+  with a strong pre-driver (now 20 um at L = 0.2: 0.129 ns).
+- **A spurious access at 5 ns in the block bench.** Cause: the operating point failed at fs_hot
+  and the GO latch resolved at random. Fix: `.ic` on the GO flop and a first CE = 0 edge.
+
+## The macro and its benches
+- **read_timing's first run showed no SAE in the first reads.** Cause: it ran while tr_ctrl was
+  half edited. Fix: none needed in the design; rerun once the block was whole (SAE at 1.85 ns, tt).
+- **A 64-cycle array run would take about 17 minutes.** Cause: the operating point of the whole
+  macro needs dynamic gmin stepping (about 100 s), and the default sparse solver. Fix: the decks
+  start from their `.ic` state with `uic` (every cell and every SA latch has one, and a dummy CLK
+  edge settles the flops first) and use KLU, which gives the same waveforms; a 4-cycle run went
+  from 184 s to 81 s. Looser vntol and abstol made it slower (more rejected steps) and were dropped.
+- **standby_clk_running read 48 uA.** Cause: the bench's window for CLK running in SLEEP ran past
+  SLEEP falling, so it held an awake clock edge; the internal clock was gated all along. Fix: each
+  window ends 1 ns before its stretch does.
+- **read_energy gave no total.** Cause: the bench named the array rail's source `VVDDA`; it is
+  `VDDA`, and the node v(vdda) was not saved. Fix in the generator.
+- **Read energy 8.2 pJ against 5 pJ (unmet, attempt 1 of 3).** Cause: the periphery was sized for
+  the slow corner with L = 0.3 PMOS everywhere (control 2.32 pJ, timer 1.88, decoder 1.25), and the
+  bitlines swing fully, since the cell gives 0.9 to 1.1 V at SAE where FAST needs 100 mV. Change:
+  periphery PMOS at L = 0.2 with 2/3 of the width (standby stays at 0.06 uA against 15), decoder
+  NAND3 and WL driver halved, FAST pair of the chain three times the current. Result: 7.10 pJ
+  (control 1.86, timer 1.57, decoder 0.91, columns 2.48, Q 0.29), still unmet; access at ss_hot
+  went from 3.26 to 2.66 ns as a side effect. Next: end the wordline before SAE, smaller SA.
