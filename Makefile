@@ -11,7 +11,8 @@ DECKS   := benches/array_rw.sp benches/read_timing.sp benches/half_select.sp \
 # the main job: the whole array, checkerboard and inverse, both settings, at typical
 all: main
 main: setup
-	signoff sim $(CONFIG) array_rw --corner tt --at pattern=0,1 --at speed=0,1 --samples 0
+	signoff sim $(CONFIG) array_rw --corner tt --at pattern=0,1 --at speed=0,1 \
+	    --at vdd=1.8 --at vdda=1.8 --at temp=25 --samples 0
 
 # what CI runs: the measurement tests, then the whole sign-off
 test: setup pytest signoff

@@ -36,6 +36,11 @@ import sys
 
 import numpy as np
 
+try:
+    from meas.run import SweepError, supply_from_env
+except ImportError:          # run as a script, python3 meas/NAME.py: meas/ is on the path
+    from run import SweepError, supply_from_env
+
 SQRT2 = np.sqrt(2.0)
 # an end of the sweep may miss 0 or VDD by at most this share of one step
 SPAN_TOL_STEPS = 0.5
@@ -45,10 +50,6 @@ GAP_TOL_STEPS = 1.5
 MIN_POINTS = 20
 # differences smaller than this (volts) are taken as touching, not as a crossing
 TOUCH_V = 1e-9
-
-
-class SweepError(ValueError):
-    """The curve is not a whole sweep from 0 to VDD."""
 
 
 def load_curve(path):
@@ -171,15 +172,6 @@ def snm_from_files(right_path, left_path, vdd):
     qr, qbr = load_curve(right_path)
     qbl, ql = load_curve(left_path)
     return butterfly_snm(qr, qbr, qbl, ql, vdd)
-
-
-def supply_from_env(env=None):
-    """The array rail of the run: SIGNOFF_VDDA, else SIGNOFF_VDD."""
-    env = os.environ if env is None else env
-    for key in ("SIGNOFF_VDDA", "SIGNOFF_VDD"):
-        if env.get(key):
-            return float(env[key])
-    raise SweepError("neither SIGNOFF_VDDA nor SIGNOFF_VDD is set")
 
 
 def main(argv=None):

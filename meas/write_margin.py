@@ -27,15 +27,16 @@ import sys
 
 import numpy as np
 
+try:
+    from meas.run import SweepError, supply_from_env
+except ImportError:          # run as a script, python3 meas/NAME.py: meas/ is on the path
+    from run import SweepError, supply_from_env
+
 # the bench's coarse step; a wider gap between levels means that levels are missing
 COARSE_STEP_V = 0.020
 GAP_TOL = 1.05
 # the lowest level must be 0 V within this
 ZERO_TOL_V = 1e-4
-
-
-class SweepError(ValueError):
-    """The levels do not make a whole sweep from 0 V up to the flip boundary."""
 
 
 def load_levels(path):
@@ -93,15 +94,6 @@ def write_margin(levels, q_end, vdd, step=COARSE_STEP_V):
         return 0.0, info
     info["last_flip_v"] = float(v[first - 1])
     return 0.5 * (v[first - 1] + v[first]), info
-
-
-def supply_from_env(env=None):
-    """The array rail of the run: SIGNOFF_VDDA, else SIGNOFF_VDD."""
-    env = os.environ if env is None else env
-    for key in ("SIGNOFF_VDDA", "SIGNOFF_VDD"):
-        if env.get(key):
-            return float(env[key])
-    raise SweepError("neither SIGNOFF_VDDA nor SIGNOFF_VDD is set")
 
 
 def main(argv=None):
