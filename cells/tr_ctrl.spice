@@ -19,9 +19,10 @@
 * An access whose edge has captured CE = 1 therefore finishes before standby.
 *
 * Standby: every PMOS in this block has L = 0.2 um, since flops hold arbitrary
-* data and every output may be low. A 0.2 um pfet leaks 1.15 nA/um off at ff_hot (206 at L = 0.15, 0.007 at 0.3),
-* so the whole block stays under 0.1 uA; against L = 0.3 it needs 2/3 of the
-* width for the same drive, which cut the block's read energy from 2.32 to 1.86 pJ.
+* data and every output may be low. A 0.2 um pfet leaks 1.15 nA/um off at
+* ff_hot (206 at L = 0.15, 0.007 at 0.3), so this block and the timer together
+* draw 0.2 uA at ff_hot (ctrl_timer). Against L = 0.3 it needs 2/3 of the width
+* for the same drive, which cut this block's share of a read from 2.32 to 1.86 pJ.
 
 * ---- gates ----
 .subckt tr_ctrl_inv A Y VDD VSS wn=0.42 wp=0.84

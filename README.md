@@ -21,7 +21,33 @@ each size beside its device).
 
 ## Results
 
-RESULTS
+Figures of the sign-off run named under the table (signoff's spec/table.md). Every figure is
+on the schematic: the column slice is not drawn yet, so nothing is extracted.
+
+| row | limit | figure | where | state |
+|---|---|---|---|---|
+| bit errors, checkerboard and inverse, both settings, all 32 words | 0 | 0 | every corner (20 runs) | met |
+| array_tt (first light): the same at typical | 0 | 0 | tt, FAST and SAFE | met |
+| address-unique pattern (DR4) | 0 | 0 | tt, ss_hot, FAST | met |
+| FAST read access, CLK to Q | <= 4.0 ns | 2.66 ns | ss_hot | met (stretch 3.0 ns met too) |
+| differential at sense enable, FAST / SAFE | >= 100 / 150 mV | 894 / 1622 mV | ss_hot | met |
+| read SNM, worst mean - 4 x worst sigma | >= 60 mV | 284 mV (mean 324.7 at sf_cold, sigma 10.2 at fs_hot) | 5 corners x 100 samples | met |
+| write margin, worst mean - 4 x worst sigma | >= 100 mV | 512 mV (mean 610.9 at fs_hot, sigma 24.6 at tt) | 5 corners x 100 samples | met |
+| standby leakage, SLEEP, CLK stopped | <= 15 uA | 0.245 uA | ff_hot | met |
+| read energy per FAST read | <= 5 pJ | 7.10 pJ | tt | **unmet**, pending (attempt 1 of 3) |
+| half-select flips after 20 reads of one word | 0 | 0 | every corner, both settings | met |
+| stretch: zero errors in SAFE at 1.45 V, 0 and 70 C | 0 | 0 | ss_hot | met |
+| model error, March C- failures, BIST slack and DRC | locked | not built | | pending (a later issue) |
+| own: wl_race (DR7) / at 1.45 V | >= 0.1 ns | 0.365 ns (ff_hot) / 0.829 ns | every corner / ss_hot | met |
+| own: dl_hold (DR5) | >= 50 mV | 827 mV | fs_hot | met |
+| own: SA offset sigma (4 sigma <= 50 mV) | <= 12.5 mV | 8.48 mV | tt, ss_hot x 100 samples | met |
+| own: wake after 100 ns of SLEEP (DR3) | 0 | 0 | ss_hot, ff_hot, sf_cold | met |
+| own: IBIAS pin in SLEEP / headroom awake (DR1) | <= 10 nA / >= 350 mV | 0.29 nA / 826 mV | ff_hot / sf_cold | met |
+| own: standby with CLK running in SLEEP (DR11) | <= 15 uA | 0.248 uA | ff_hot | met |
+| own: block budgets (WL rise, Q driver, PRE_B rise, write pulse, DONE after SAE, capture) | | all met | | met |
+| planted faults: rows aliased, Q bits shorted, mirror grounded | each caught | 3 of 3 caught | | met |
+
+Verdict: SIGNOFF OPEN (everything that failed is on signoff/pending). RUN_NAME
 
 ## The two commands
 
@@ -63,4 +89,5 @@ FAIL or ERROR fails CI.
 - tr_ctrl gives SLPI, the internal sleep, to tr_timer's SLEEP (second review, case 1): SLEEP
   takes effect only once the access in flight has finished.
 - Periphery PMOS that are off in standby are at L = 0.2 um, not 0.3 (plan, standby budget):
-  1.15 nA/um at ff_hot keeps the macro at about 0.06 uA in standby and cut the read energy.
+  1.15 nA/um at ff_hot keeps the macro at 0.245 uA in standby (limit 15 uA) and cut the read
+  energy from 8.2 to 7.1 pJ.

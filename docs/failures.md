@@ -64,7 +64,7 @@ Each failure met while designing, with its cause and its fix, block by block.
 - **Read energy 8.2 pJ against 5 pJ (unmet, attempt 1 of 3).** Cause: the periphery was sized for
   the slow corner with L = 0.3 PMOS everywhere (control 2.32 pJ, timer 1.88, decoder 1.25), and the
   bitlines swing fully, since the cell gives 0.9 to 1.1 V at SAE where FAST needs 100 mV. Change:
-  periphery PMOS at L = 0.2 with 2/3 of the width (standby stays at 0.06 uA against 15), decoder
+  periphery PMOS at L = 0.2 with 2/3 of the width (standby went from 0.06 to 0.245 uA, limit 15), decoder
   NAND3 and WL driver halved, FAST pair of the chain three times the current. Result: 7.10 pJ
   (control 1.86, timer 1.57, decoder 0.91, columns 2.48, Q 0.29), still unmet; access at ss_hot
   went from 3.26 to 2.66 ns as a side effect. Next: end the wordline before SAE, smaller SA.
