@@ -21,7 +21,7 @@ each size beside its device).
 
 ## Results
 
-Figures of the sign-off run named under the table (signoff's spec/table.md). Every figure is
+Figures of the CI run named under the table (signoff's spec/table.md). Every figure is
 on the schematic: the column slice is not drawn yet, so nothing is extracted.
 
 | row | limit | figure | where | state |
@@ -47,7 +47,9 @@ on the schematic: the column slice is not drawn yet, so nothing is extracted.
 | own: block budgets (WL rise, Q driver, PRE_B rise, write pulse, DONE after SAE, capture) | | all met | | met |
 | planted faults: rows aliased, Q bits shorted, mirror grounded | each caught | 3 of 3 caught | | met |
 
-Verdict: SIGNOFF OPEN (everything that failed is on signoff/pending). RUN_NAME
+Run: `.ci/run` on a clean clone of commit 9370f21 with an empty HOME, 2026-12-25, 3594 s on 8
+cores (spec 3042 s, faults 546 s); verdict SIGNOFF OPEN, everything that failed on
+signoff/pending. An earlier `signoff run` in the work tree gave the same table.
 
 ## The two commands
 

@@ -1,9 +1,9 @@
 # Review table
 
 The findings of the design review of the plan (DR1 to DR11), each with the test or run that shows
-it closed and its state. Figures name their run: "CI" is the `.ci/run` on a clean clone listed
-under Runs below; "sim" is a `signoff sim` of one bench at one corner while designing, named by
-bench and corner. The cases of the second review are in doc/design_review.rst.
+it closed and its state. Figures name their run: "CI" is the `.ci/run` on a clean clone of commit
+9370f21 (2026-12-25, empty HOME, verdict SIGNOFF OPEN); "sim" is a `signoff sim` of one bench
+at one corner while designing, named by bench and corner. The cases of the second review are in doc/design_review.rst.
 
 | id | finding, in short | shown by | state |
 |---|---|---|---|
@@ -38,3 +38,6 @@ faulted address runs and one faulted standby run, and about 1,200 short cell and
 470 core-minutes, about 60 minutes on 8 cores. The decks keep KLU and `uic`, save only the nodes
 that a measure reads, and step at most 0.2 ns (0.1 ns in read_timing); no corner, pattern or
 setting was dropped.
+
+The whole `.ci/run` on a clean clone of commit 9370f21 took 3594 s on 8 cores: pytest 3 s, the
+spec rows 3042 s, the three planted faults 546 s, within the 100-minute budget.
