@@ -19,7 +19,8 @@
 * An access whose edge has captured CE = 1 therefore finishes before standby.
 *
 * Standby: every PMOS in this block has L = 0.2 um, since flops hold arbitrary
-* data and every output may be low. A 0.2 um pfet leaks 1.15 nA/um off at
+* data and every output may be low; only the clock NAND's PMOS are 0.15, as its
+* output CKB is high in standby (no Vds). A 0.2 um pfet leaks 1.15 nA/um off at
 * ff_hot (206 at L = 0.15, 0.007 at 0.3), so this block and the timer together
 * draw 0.2 uA at ff_hot (ctrl_timer). Against L = 0.3 it needs 2/3 of the width
 * for the same drive, which cut this block's share of a read from 2.32 to 1.86 pJ.

@@ -48,7 +48,8 @@ XN1 N1 PA VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 
 * One row: NAND3 and the WL driver. The driver PMOS is off in standby (WL = 0): L = 0.2 um, and
 * 11 um of it for a 10-90 % rise <= 0.15 ns into 40 fF + 200 ohm at ss_hot (0.118 ns; at L = 0.3,
-* 8 um gave 0.20 ns and 16 um 0.126 ns). NMOS 4 um holds WL low against the bitlines' coupling and pulls it off at SAE.
+* 8 um gave 0.20 ns and 16 um 0.126 ns). NMOS 4 um holds WL low against the bitlines' coupling
+* and pulls it off at SAE.
 .subckt tr_rowdec_row PA PB WLEN WL VDD VSS
 XG PA PB WLEN WLB VDD VSS tr_rowdec_nand3
 XP WL WLB VDD VDD sky130_fd_pr__pfet_01v8 w=11.0 l=0.2 ad=3.19 as=3.19 pd=22.58 ps=22.58

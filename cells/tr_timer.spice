@@ -21,7 +21,8 @@
 * 1.55 ns (1.33 to 1.92 over the corners); pair C (3+3) -> T_W, end of a write
 * pulse ~2.0 ns. Pair A is short because the cell gives far more than the
 * 100 mV that FAST needs (0.9 V at SAE at ss_hot): a longer one only burns
-* bitline energy (DR8); most of what is left is the static gates around it. WLEN = tap1.DECRDY./kill, kill = the selected
+* bitline energy (DR8); most of what is left is the static gates around it.
+* WLEN = tap1.DECRDY./kill, kill = the selected
 * SAE tap in a read (WLEN falls with SAE), T_W in a write. SAE = the selected
 * tap, enabled by SPEED./WR.GO (no SAE in a write). DONE = kill + pair D (2+2)
 * (~0.85 ns), cleared by GO. GO falling clears SAE and DONE within 0.7 ns (the
