@@ -45,6 +45,9 @@ Each failure met while designing, with its cause and its fix, block by block.
   flop through four stages, the first weak: it trails RA by 68 to 153 ps.
 - **PRE_B rose in 0.255 ns at ss_hot.** Cause: a 16 um PMOS at L = 0.3. Fix: a larger last stage
   with a strong pre-driver (now 20 um at L = 0.2: 0.129 ns).
+- **The preb_rise row could not be judged.** Cause: the block bench's `preb_rise_ns` was a
+  trig/targ measure, printed in seconds. Fix: the measure is `preb_rise_s` and `preb_rise_ns`
+  converts it (0.129 ns at ss_hot).
 - **A spurious access at 5 ns in the block bench.** Cause: the operating point failed at fs_hot
   and the GO latch resolved at random. Fix: `.ic` on the GO flop and a first CE = 0 edge.
 
