@@ -1,10 +1,9 @@
 Second review of the plan
 =========================
 
-Three cases came from a second reading of the plan and the specification (tracker issue 4,
-"Cases from a second review of the plan"). Each held for the plan as written. Below, in short:
+Three cases came from a second reading of the plan and the specification. Each held for the plan as written. Below, in short:
 the case, what was changed, and the run or row that shows it. The project's review table for
-the first review (DR1 to DR11) is docs/review.md.
+the first review (DR1 to DR11) is doc/review.md.
 
 Case 1: SLEEP raised just after an access edge
 ----------------------------------------------
@@ -51,7 +50,7 @@ self-test engine or the processor.
 value outside that window; so every one of the 20 locked array runs is also a setup and hold test.
 The block bench ctrl_timer does the same on the control flops alone (own row ``ctrl_capture``).
 
-*Not built yet.* The self-test engine and its flow come in a later issue. Its flow must constrain
+*Not built yet.* The self-test engine and its flow are not built yet. Its flow must constrain
 the engine's outputs to the macro's pins with the same 0.5 ns setup and hold (output delays on
 A, D, WE and CE against CLK), so that ``bist_hold_slack`` covers the path into the macro; the
 pending list carries this rule under ``bist_flow``.

@@ -1,7 +1,8 @@
 """meas/snm.py against synthetic butterflies of known SNM (tests/cases/snm_*).
 
 The cases are written by tests/cases/make_butterflies.py from ideal piecewise-linear
-inverters, whose largest squares are derived by hand there.
+inverters, whose largest squares follow in closed form from the lines' knees (the
+derivation is in that file's opening text).
 """
 import json
 import os

@@ -9,7 +9,7 @@ The half-cell curves are ideal piecewise-linear inverters,
            VDD - g (x - a) for a <= x <= a + VDD/g
            0              beyond,
 with gain g and trip point t = a + VDD/(2g) (f(t) = VDD/2). Curve A is QB = fA(Q), curve B
-is Q = fB(QB). Their squares follow by hand (see meas/snm.py for the diagonal argument):
+is Q = fB(QB). Their squares follow in closed form (see meas/snm.py for the diagonal argument):
 in the lobe above the diagonal the best square has its lower-left corner on B's falling
 segment and its upper-right corner at A's knee (aA, VDD), which gives
     s_UL = ((g - 1) VDD - g aB + aA) / (g + 1),

@@ -37,7 +37,7 @@ on the schematic: the column slice is not drawn yet, so nothing is extracted.
 | read energy per FAST read | <= 5 pJ | 7.10 pJ | tt | **unmet**, pending (attempt 1 of 3) |
 | half-select flips after 20 reads of one word | 0 | 0 | every corner, both settings | met |
 | stretch: zero errors in SAFE at 1.45 V, 0 and 70 C | 0 | 0 | ss_hot | met |
-| model error, March C- failures, BIST slack and DRC | locked | not built | | pending (a later issue) |
+| model error, March C- failures, BIST slack and DRC | locked | not built | | pending (not built yet) |
 | own: wl_race (DR7) / at 1.45 V | >= 0.1 ns | 0.365 ns (ff_hot) / 0.829 ns | every corner / ss_hot | met |
 | own: dl_hold (DR5) | >= 50 mV | 827 mV | fs_hot | met |
 | own: SA offset sigma (4 sigma <= 50 mV) | <= 12.5 mV | 8.48 mV | tt, ss_hot x 100 samples | met |
@@ -82,8 +82,8 @@ FAIL or ERROR fails CI.
 | meas/ | SNM (largest square in the smaller lobe) and write margin, with pytest tests in tests/ |
 | signoff/ | tittle_ram.limits.toml (equal copy of the lock), tittle_ram.toml (cells, benches, own rows, faults), pending |
 | tests/faults/ | planted faults (patches) that signoff applies to a copy |
-| docs/review.md, doc/design_review.rst | the review findings and the run or row that shows each closed |
-| docs/failures.md | each design failure met, with its cause and fix |
+| doc/design_review.rst | the review findings and the run or row that shows each closed |
+| doc/failures.md | each design failure met, with its cause and fix |
 
 ## Changes to the plan's ports
 
