@@ -3,7 +3,7 @@ CONFIG  := signoff/tittle_ram.toml
 PYTHON  ?= python3
 BENCH   ?= array_rw
 CORNER  ?= tt
-DECKS   := benches/array_rw.sp benches/read_timing.sp benches/half_select.sp \
+DECKS   := benches/array_rw.sp benches/read_timing.sp benches/read_mc.sp benches/half_select.sp \
            benches/wake.sp benches/standby.sp benches/read_energy.sp
 
 .PHONY: all main test pytest signoff sim decks setup clean

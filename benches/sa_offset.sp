@@ -1,31 +1,33 @@
-* sa_offset: input-referred offset of one tr_sa (one mismatch sample a run)
-* DL/DLB sit at the read common mode (VDD - 0.1 V) behind 2 kohm (the mux path) with their 30 fF
-* each; PRE_B is high (precharge off) as during a read. A 12-step bisection on vd = DL - DLB,
-* each step a transient that fires SAE once from the precharged state, finds the vd at which the
-* decision flips. Decision = sign of SP - SN at the end of the step (SN falls when the DL side
-* wins), read straight from the latch nodes, so a near-metastable step still gives its sign.
-* The SR latch is set to the previous read's data first (a 1, then a 0: two searches), since a
-* load on SN/SP that follows the held data would show as an offset that depends on it.
-* Prints sa_offset_mv (signed: the DL - DLB that the amplifier needs to read a 1; mean of the
-* two held states) and sa_memory_mv (half the difference: held 1 minus held 0).
+* sa_offset: input-referred offset of the slice's SA on its real data-line load (one sample a run)
+* A 12-step bisection on vd = DL - DLB around VDD - 0.1 V; each step sets DL and DLB through
+* switches that open 0.1 ns before SAE, so the lines float on the slice and the odd column's
+* leg as in a read, and takes the decision from SP - SN at the end (SN falls when DL wins).
+* The search runs twice, the SR latch holding a 1, then a 0. Prints sa_offset_mv (the DL - DLB
+* that reads a 1, mean of both), sa_memory_mv (half their difference) and sa_bound_hits
+* (searches that ended at the +-100 mV bound: a stuck SA).
+.include $ROOT/cells/levels/tr_column.spice
+.include $ROOT/cells/levels/tr_colslice.spice
 .param vcm = {vdd - 0.1}
 
 VDD  vdd  0 {vdd}
+VDDA vdda 0 {vdda}
+* precharge off, even leg selected, write driver idle, wordlines off
 VPRE preb 0 {vdd}
-VSAE sae  0 pulse(0 {vdd} 0.2n 0.1n 0.1n 1.5n 4n)
+VSEL sel  0 {vdd}
+VSELB selb 0 0
+VSAE sae  0 pwl(0 0 0.2n 0 0.3n {vdd})
 VDL  dls  0 {vcm}
 VDLB dlbs 0 {vcm}
-RDL  dls  dl  2k
-RDLB dlbs dlb 2k
-CDL  dl   0 30f
-CDLB dlb  0 30f
+VOPEN open 0 pwl(0 1 0.09n 1 0.1n 0)
+SDL  dls  dl  open 0 swdl
+SDLB dlbs dlb open 0 swdl
+.model swdl sw(vt=0.5 vh=0 ron=100 roff=1e12)
 
-XSA dl dlb sae preb dout doutb vdd 0 tr_sa
-* the latch carries its load in the macro: the Q driver and cq
+XEV 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ble blbe dl dlb sel selb preb 0 0 sae dout doutb vdd vdda 0 tr_colslice
+XOD blo blbo dl dlb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 preb selb sel vdd vdda 0 tr_column
 XQ  dout doutb q vdd 0 tr_dout
 CQ  q 0 {cq}
-* sets the SR latch to the last read's data (lat = 1: DOUT = 1) through a switch that opens at
-* 0.05 ns, well before SAE starts to rise (0.2 ns)
+* sets the SR latch to the last read's data (lat = 1: DOUT = 1), open at 0.05 ns
 .param lat = 1
 VSET dset 0 {lat > 0 ? vdd : 0}
 VSW  sw   0 pwl(0 1 0.04n 1 0.05n 0)
@@ -33,12 +35,10 @@ SSET dout dset sw 0 swset
 .model swset sw(vt=0.5 vh=0 ron=100 roff=1e12)
 
 .control
-set num_threads=1
-save v(xsa.sn) v(xsa.sp)
-* lo, hi, mid live in the const plot; each tran makes its own plot, read, then destroyed.
-* The search runs twice: the latch holding a 1, then a 0 (the data of the previous read).
+save v(xev.xsa_sn) v(xev.xsa_sp)
 let vcm = @vdd[dc] - 0.1
 let off1 = 0
+let hits = 0
 foreach held 1 -1
   alterparam lat = $held
   reset
@@ -51,8 +51,8 @@ foreach held 1 -1
     let vn = vcm - mid / 2
     alter vdl dc = $&vp
     alter vdlb dc = $&vn
-    tran 5p 1.5n
-    let dec = v(xsa.sp)[length(v(xsa.sp)) - 1] - v(xsa.sn)[length(v(xsa.sn)) - 1]
+    tran 5p 1.6n
+    let dec = v(xev.xsa_sp)[length(v(xev.xsa_sp)) - 1] - v(xev.xsa_sn)[length(v(xev.xsa_sn)) - 1]
     if dec > 0
       set one = 1
     else
@@ -66,16 +66,20 @@ foreach held 1 -1
     end
     let k = k + 1
   end
+  let off = 1000 * (lo + hi) / 2
+  if abs(off) > 99
+    let hits = hits + 1
+  end
   if $held > 0
-    let off1 = 1000 * (lo + hi) / 2
+    let off1 = off
   else
-    let off0 = 1000 * (lo + hi) / 2
+    let off0 = off
   end
 end
-* offset: mean of the two held states; memory: half their difference (DOUT held 1 minus 0)
 let off = (off1 + off0) / 2
 let mem = (off1 - off0) / 2
 echo sa_offset_mv = $&off
 echo sa_memory_mv = $&mem
+echo sa_bound_hits = $&hits
 .endc
 .end

@@ -33,16 +33,25 @@ def checker(w, inv=0):
     return 0xFF if ((r + s) % 2) ^ inv else 0x00
 
 
+# Read order of all 32 words (R1), in groups of rows 2j and 2j + 1: odd word, even word of the
+# same data, even word of the other data, odd word of that data. Under the checkerboard every
+# read either toggles every Q bit or repeats the last word, and each column sees both: a read
+# that never fires (Q holds) fails a toggling read, and a dead data line whose SA still fires
+# (its latch memory then flips Q at each read: sa_memory_mv > 0) fails a repeating one.
+READ_ORDER = [4 * j + i for j in range(8) for i in (1, 2, 0, 3)]
+
+
 def unique(w):
     """Address-unique word (DR4): {~w[2:0], w[4:0]}."""
     return ((~w & 7) << 5) | (w & 31)
 
 
 def cell_node(w, b, side="q", top="xram.xs"):
-    """The storage node of bit b of word w; top is the path of tittle_ram_split's inside."""
+    """The storage node of bit b of word w; top is the path of tittle_ram_split's inside. The
+    even column is the drawn slice, simulated from its flat extraction (xc5/q becomes xc5_q)."""
     r, s = w >> 1, w & 1
-    col = f"xev.xcol.xc{r}" if s == 0 else f"xod.xc{r}"
-    return f"{top}.xb{b}.{col}.{side}"
+    node = f"xev.xc{r}_{side}" if s == 0 else f"xod.xc{r}.{side}"
+    return f"{top}.xb{b}.{node}"
 
 
 class Cycle:
@@ -234,12 +243,13 @@ def control(tstop_ns, saves, body, step="0.2n"):
     """The analysis. It starts from the .ic state with no operating point (uic): the operating
     point of the whole macro needs dynamic gmin stepping (about 100 s) and would leave its
     latches where it pleases anyway; the dummy edge first settles every flop. KLU halves the
-    transient's time against the default solver, with the same waveforms (DR10)."""
+    transient's time against the default solver, with the same waveforms (DR10). rusage puts
+    the run's time and peak memory in its log, for CI's cost table."""
     return (".options klu\n.control\n"
             f"save {' '.join(saves)}\n"
             f"tran {step} {tstop_ns:.1f}n uic\n"
             "let pat = v(pat)[0]\n"
-            + "\n".join(body) + "\n.endc\n.end\n")
+            + "\n".join(body) + "\nrusage all\n.endc\n.end\n")
 
 
 def deck(title, about, seqs, strict, words, body_lines, saves, split=False, step="0.2n"):
@@ -262,7 +272,7 @@ def array_rw():
     for p in (0, 1):
         data = [checker(w, p) for w in range(32)]
         cyc = [Cycle("I")] + [Cycle("W", w, data[w]) for w in range(32)] + \
-              [Cycle("R", w) for w in range(32)]
+              [Cycle("R", w) for w in READ_ORDER]
         seqs[p], words[p] = cyc, [~d & 0xFF for d in data]
         reads[p] = [(k, data[c.w]) for k, c in enumerate(cyc) if c.op == "R"]
     data = [unique(w) for w in range(32)]
@@ -306,6 +316,29 @@ def figures(pairs):
 
 # ---------------------------------------------------------------- read_timing
 
+def read_measures(exp, top="xram.xs"):
+    """Control lines for reads {cycle: expected word}: tacc (worst CLK to Q), dvmin (least DL -
+    DLB at SAE 50 %, signed toward the data), dhold (least of it from SAE until DONE)."""
+    body = ["let vh = v(vdd)[0] / 2", "let tacc = 0", "let dvmin = 10", "let dhold = 10"]
+    # DL - DLB is positive for a 1 (the SA sets DOUT = 1 when DL > DLB): signed toward the data
+    # read, so a differential of the wrong sign shows as a negative figure (R2)
+    body += [f"let dd{b}p = v({top}.xb{b}.dl) - v({top}.xb{b}.dlb)" for b in range(8)]
+    body += [f"let dd{b}n = v({top}.xb{b}.dlb) - v({top}.xb{b}.dl)" for b in range(8)]
+    for k in exp:
+        body.append(clk_time(f"tc{k}", k))
+        body.append(f"meas tran ts{k} when v({top}.sae)=$&vh rise=1 td=$&tc{k}")
+        body.append(f"meas tran td{k} when v({top}.done)=$&vh rise=1 td=$&ts{k}")
+        for b in range(8):
+            body.append(f"meas tran tq{k}_{b} when v(q{b})=$&vh cross=1 td=$&tc{k}")
+            body.append(keep("tacc", f"tq{k}_{b} - tc{k}", True))
+            sgn = "p" if (exp[k] >> b) & 1 else "n"
+            body.append(f"meas tran dv{k}_{b} find dd{b}{sgn} at=$&ts{k}")
+            body.append(keep("dvmin", f"dv{k}_{b}", False))
+            body.append(f"meas tran dh{k}_{b} min dd{b}{sgn} from=$&ts{k} to=$&td{k}")
+            body.append(keep("dhold", f"dh{k}_{b}", False))
+    return body
+
+
 def read_timing():
     """Reads of the far row (15) and row 0 with every Q toggling, addresses that change every
     row bit (row 15 -> 0 -> 15: the WLEN-against-decoder race, DR7), and a write then a read."""
@@ -314,20 +347,7 @@ def read_timing():
            Cycle("W", 31, 0xFF), Cycle("R", 31)]
     exp = {k: words[c.w] if k < 5 else 0xFF for k, c in enumerate(cyc) if c.op == "R"}
     top = "xram.xs"
-    body = ["let vh = v(vdd)[0] / 2", "let tacc = 0", "let dvmin = 10", "let dhold = 10",
-            "let race = 10", "let oldmax = 0"]
-    body += [f"let dd{b} = abs(v({top}.xb{b}.dl) - v({top}.xb{b}.dlb))" for b in range(8)]
-    for k in exp:
-        body.append(clk_time(f"tc{k}", k))
-        body.append(f"meas tran ts{k} when v({top}.sae)=$&vh rise=1 td=$&tc{k}")
-        body.append(f"meas tran td{k} when v({top}.done)=$&vh rise=1 td=$&ts{k}")
-        for b in range(8):
-            body.append(f"meas tran tq{k}_{b} when v(q{b})=$&vh cross=1 td=$&tc{k}")
-            body.append(keep("tacc", f"tq{k}_{b} - tc{k}", True))
-            body.append(f"meas tran dv{k}_{b} find dd{b} at=$&ts{k}")
-            body.append(keep("dvmin", f"dv{k}_{b}", False))
-            body.append(f"meas tran dh{k}_{b} min dd{b} from=$&ts{k} to=$&td{k}")
-            body.append(keep("dhold", f"dh{k}_{b}", False))
+    body = read_measures(exp, top) + ["let race = 10", "let oldmax = 0"]
     # the race on cycles 3 (row 15 -> 0) and 4 (row 0 -> 15): PA0, PA3, PB0 and PB3 all move
     for k, old in ((3, 15), (4, 0)):
         body.append(f"meas tran tw{k} when v({top}.wlen)=$&vh rise=1 td=$&tc{k}")
@@ -345,11 +365,29 @@ def read_timing():
         [f"v({top}.xrow.{n})" for n in ("pa0", "pa3", "pb0", "pb3")] + \
         [f"v({top}.xb{b}.{n})" for b in range(8) for n in ("dl", "dlb")]
     about = ("* read_timing: CLK to Q (worst Q, far row 15 and row 0, both data), the differential at\n"
-             "* the SA inputs at SAE 50 % (least of the reads), the least differential held from SAE\n"
+             "* the SA inputs at SAE 50 % (least of the reads, signed toward the data), the least held from SAE\n"
              "* until DONE lets the precharge back on (DR5), and the margin between the last moving\n"
              "* predecoded line and WLEN on a change of every row bit (DR7).")
     return deck("tittle-ram read_timing", about, {0: cyc}, False, {0: words}, body, saves,
                 step="0.1n")
+
+def read_mc():
+    """Four reads, far row 15 and row 0, both columns, every Q toggling: the read path as a whole
+    (decoder, chain, cells, SA) under a mismatch draw (R3)."""
+    words = [checker(w) for w in range(32)]
+    cyc = [Cycle("I")] + [Cycle("R", w) for w in (30, 31, 1, 0)]
+    exp = {k: words[c.w] for k, c in enumerate(cyc) if c.op == "R"}
+    top = "xram.xs"
+    body = read_measures(exp, top) + q_checks({0: list(exp.items())}, "errs")
+    body += figures([("t_access_ns", "tacc * 1e9"), ("dv_sae_mv", "dvmin * 1000"),
+                     ("dl_hold_mv", "dhold * 1000"), ("read_errors", "errs")])
+    saves = [f"v(q{b})" for b in range(8)] + ["v(clk)"] + \
+        [f"v({top}.{n})" for n in ("sae", "done")] + \
+        [f"v({top}.xb{b}.{n})" for b in range(8) for n in ("dl", "dlb")]
+    about = ("* read_mc: four reads of rows 15 and 0, both columns, every Q toggling, one mismatch draw a\n"
+             "* run: the least differential at SAE 50 % (signed toward the data) and the bits read wrong.")
+    return deck("tittle-ram read_mc", about, {0: cyc}, False, {0: words}, body, saves, step="0.1n")
+
 
 # ---------------------------------------------------------------- half_select
 
@@ -365,21 +403,32 @@ def cell_flips(words, tend, name, top="xram.xs"):
 
 
 def half_select():
-    """20 reads of one word (row 5, A0 = 0), then its row and both neighbour rows read back;
-    every one of the 256 cells is compared with its starting state at the end."""
-    words = [checker(w) for w in range(32)]
-    back = [10, 11, 8, 9, 12, 13]
-    cyc = [Cycle("I")] + [Cycle("R", 10)] * 20 + [Cycle("R", w) for w in back]
-    reads = [(k, words[c.w]) for k, c in enumerate(cyc) if c.op == "R"][20:]
+    """Row 5 (words 10, even column, and 11, odd): the odd word is written first, so the even
+    cells are half-selected during a write; then the even word; then 16 reads alternating
+    between the two words (each cell is half-selected in 8 of them); then both words are written back, each write with the other column's cells
+    half-selected; then the row and its neighbour rows are read back, and every one of the 256
+    cells is compared with the checkerboard it must end in (R5)."""
+    words = [checker(w) for w in range(32)]              # word 10 = 0xFF, 11 = 0x00
+    cyc = [Cycle("I"), Cycle("W", 11, 0xFF), Cycle("W", 10, 0x00)]
+    cyc += [Cycle("R", 11 - (k % 2)) for k in range(16)]
+    cyc += [Cycle("W", 11, 0x00), Cycle("W", 10, 0xFF)]
+    cyc += [Cycle("R", w) for w in (10, 9, 8, 11, 12, 13)]       # toggling and repeating reads, R1
+    now = {10: 0x00, 11: 0xFF}
+    reads = []
+    for k, c in enumerate(cyc):
+        if c.op == "W":
+            now[c.w] = c.data
+        elif c.op == "R":
+            reads.append((k, now.get(c.w, words[c.w])))
     tend = edge_time(len(cyc))
     body = q_checks({0: reads}, "rb") + cell_flips(words, tend, "cf")
     body += ["let flips = cf", "if rb gt flips\n  let flips = rb\nend"]
     body += figures([("flips", "flips"), ("readback_errors", "rb"), ("cells_flipped", "cf")])
     saves = [f"v(q{b})" for b in range(8)] + \
         [f"v({cell_node(w, b)})" for w in range(32) for b in range(8)]
-    about = ("* half_select: cells that flip while one word is read 20 times: the 8 half-selected cells\n"
-             "* of the row see every read. flips is the larger of the Q bits wrong when the row and its\n"
-             "* neighbours are read back and the cells (of all 256) that differ from their start.")
+    about = ("* half_select: cells that flip while one row is written and read: the odd word first, so\n"
+             "* half-selected cells see writes of the other column and 16 reads. flips is the larger of\n"
+             "* the Q bits wrong over every read and the cells (of all 256) not in the checkerboard at the end.")
     return deck("tittle-ram half_select", about, {0: cyc}, False, {0: words}, body, saves)
 
 
@@ -388,14 +437,16 @@ def half_select():
 def wake():
     """A write whose edge is followed 0.5 ns later by SLEEP (second review, case 1), 100 ns of
     SLEEP with CLK stopped, SLEEP low 19.5 ns (t_wake) before the next access edge, a write and
-    a read of opposite data back to back, then all 32 words read back (DR3)."""
+    a read of opposite data back to back, then all 32 words read back (DR3) in READ_ORDER (R1).
+    Both writes flip their cells."""
     words = [checker(w) for w in range(32)]
-    cyc = [Cycle("I"), Cycle("W", 3, 0x3C)]
+    final = list(words)
+    final[2], final[20] = 0x00, 0xFF                         # were 0xFF and 0x00
+    cyc = [Cycle("I"), Cycle("W", 2, final[2])]
     cyc += [Cycle("-", sleep=1) for _ in range(10)]          # 100 ns of SLEEP, CLK stopped
     cyc += [Cycle("-")]                                      # SLEEP falls 0.5 ns after edge 11
-    cyc += [Cycle("W", 20, 0xA5), Cycle("R", 20)] + [Cycle("R", w) for w in range(32)]
-    final = list(words)
-    final[3], final[20] = 0x3C, 0xA5
+    cyc += [Cycle("W", 20, final[20]), Cycle("R", 20)]
+    cyc += [Cycle("R", w) for w in READ_ORDER]
     reads = [(k, final[c.w]) for k, c in enumerate(cyc) if c.op == "R"]
     t_wake = edge_time(13) - (edge_time(11) + HOLD)
     body = q_checks({0: reads}, "errs")
@@ -452,6 +503,9 @@ def read_energy():
     words = [checker(w) for w in range(32)]
     words[0], words[31] = 0x55, 0xAA
     cyc = [Cycle("I")] + [Cycle("R", 0 if k % 2 == 0 else 31) for k in range(10)]
+    # after the window: word 0 twice, a toggling read and a repeating one (R1), so that a dead
+    # data line shows whether its SA holds Q or flips it
+    cyc += [Cycle("R", 0), Cycle("R", 0)]
     reads = [(k, words[c.w]) for k, c in enumerate(cyc) if c.op == "R"]
     ta, tb = edge_time(3) - 1.0, edge_time(11) - 1.0
     win = f"from={ta:.3f}n to={tb:.3f}n"
@@ -477,7 +531,8 @@ def read_energy():
 
 
 def main():
-    decks = {"array_rw": array_rw(), "read_timing": read_timing(), "half_select": half_select(),
+    decks = {"array_rw": array_rw(), "read_timing": read_timing(), "read_mc": read_mc(),
+             "half_select": half_select(),
              "wake": wake(), "standby": standby(), "read_energy": read_energy()}
     for name, text in decks.items():
         with open(os.path.join(BENCHES, name + ".sp"), "w") as f:
