@@ -22,6 +22,7 @@ CW = 5.84                    # cell width = column pitch
 CH = 1.40                    # cell height
 XBL = 1.26                   # BL met1 centre (BLB at CW - XBL)
 NROW = 16
+GAP = 1.3                    # between the periphery blocks (no abutment rule)
 PX = 0.12                    # x of the periphery blocks' frame (5.6 wide)
 
 L = {}
@@ -329,6 +330,19 @@ def draw_muxleg(layout):
     return c, {"sel": yn, "selb": yp, "vdd": ytap, "top": yn + 1.0}
 
 
+def strip_labels(cell):
+    """the blocks' own labels, dropped in the slice so that no net joins by name:
+    returns (net, metal, x, y) of each"""
+    found = []
+    for m in ("li", "m1", "m2", "m3"):
+        for sh in cell.shapes(L[m + "_lbl"]).each():
+            if sh.is_text():
+                t = sh.dtext
+                found.append((t.string, m, t.x, t.y))
+        cell.shapes(L[m + "_lbl"]).clear()
+    return found
+
+
 def build():
     layout = db.Layout()
     layout.dbu = 0.001
@@ -338,8 +352,17 @@ def build():
     tap = draw_tap(layout)
     pre, pre_y = draw_precharge(layout)
     mux, mux_y = draw_muxleg(layout)
-    # from the bottom: (tr_sa, tr_wdrv), tr_muxleg, tap row, 16 cells, tap row, tr_precharge
-    ymux = 0.0
+    # from the bottom: tr_sa, tr_wdrv, tr_muxleg, tap row, 16 cells, tap row, tr_precharge
+    per = []
+    y = 0.0
+    for fn in PERIPHERY:
+        pc = fn(layout, L)
+        ports = strip_labels(pc)
+        h = pc.dbbox().top
+        top.insert(db.DCellInstArray(pc.cell_index(), db.DTrans(db.DVector(PX, y))))
+        per.append((pc.name, y, h, ports))
+        y += h + GAP
+    ymux = y
     top.insert(db.DCellInstArray(mux.cell_index(), db.DTrans(db.DVector(0, ymux))))
     y0 = ymux + mux_y["top"] + 1.45 + 0.3
     for i in range(NROW):
@@ -353,7 +376,17 @@ def build():
     top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, ytop))))
     ypre = ytop + 2.75
     top.insert(db.DCellInstArray(pre.cell_index(), db.DTrans(db.DVector(0, ypre))))
-    ybot = ymux
+    ybot = 0.0
+    # the blocks' met3 lines joined across the gaps, their strips onto the slice's straps
+    strap = {"VSS": 0.4, "VDD": 5.2, "PRE_B": 2.8}
+    for (name, yb, h, ports) in per:
+        for x in (1.25, 4.35):
+            box(top, "m3", PX + x - 0.15, yb, PX + x + 0.15, ymux + 0.1)
+        for (net, m, x, y) in ports:
+            if m == "m2" and net in strap:
+                via2(top, PX + strap[net], yb + y)
+            elif net in ("WEN", "DIN", "SAE", "DOUT", "DOUTB"):
+                label(top, m, net, PX + x, yb + y)
     # bitlines: array to precharge, mux leg to array
     for x in (XBL, CW - XBL):
         box(top, "m1", x - 0.115, ytop, x + 0.115, ypre)
@@ -383,6 +416,9 @@ def build():
     label(top, "m3", "DL", PX + 1.25, ymux + 0.5)
     label(top, "m3", "DLB", PX + 4.35, ymux + 0.5)
     return layout, top
+
+
+PERIPHERY = []
 
 
 def main():

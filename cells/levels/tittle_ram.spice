@@ -6,21 +6,20 @@
 * and wordlines, VDDB columns, sense amplifiers and write drivers, VDDQ output drivers); the
 * macro tittle_ram joins them into its one periphery pin VDD. VDDA is the array rail.
 * Pins: CLK CE WE A[4:0] D[7:0] Q[7:0] SPEED SLEEP IBIAS VDD VDDA VSS (architecture, Pins).
-* slice_wire = 0 when the even column slices are simulated from their extraction.
 * Estimated wire loads on the global lines, 0.2 fF per um: the array is 16 columns of ~5.4 um
 * plus ~16 um of periphery wide (~100 um).
-.subckt tittle_ram_split CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 SPEED SLEEP IBIAS VDDC VDDT VDDR VDDB VDDQ VDDA VSS slice_wire=1
+.subckt tittle_ram_split CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 SPEED SLEEP IBIAS VDDC VDDT VDDR VDDB VDDQ VDDA VSS
 XCTRL CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP WLEN DONE RA0 RA1 RA2 RA3 RAB0 RAB1 RAB2 RAB3 SEL SELB WR WEN DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 PRE_B GO SLPI VDDC VSS tr_ctrl
 XTIM IBIAS SLPI GO DECRDY SPEED WR WLEN SAE DONE VDDT VSS tr_timer
 XROW RA0 RA1 RA2 RA3 RAB0 RAB1 RAB2 RAB3 GO WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DECRDY VDDR VSS tr_rowdec
-XB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN0 SAE DOUT0 DOUTB0 VDDB VDDA VSS tr_bit slice_wire={slice_wire}
-XB1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN1 SAE DOUT1 DOUTB1 VDDB VDDA VSS tr_bit slice_wire={slice_wire}
-XB2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN2 SAE DOUT2 DOUTB2 VDDB VDDA VSS tr_bit slice_wire={slice_wire}
-XB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN3 SAE DOUT3 DOUTB3 VDDB VDDA VSS tr_bit slice_wire={slice_wire}
-XB4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN4 SAE DOUT4 DOUTB4 VDDB VDDA VSS tr_bit slice_wire={slice_wire}
-XB5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN5 SAE DOUT5 DOUTB5 VDDB VDDA VSS tr_bit slice_wire={slice_wire}
-XB6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN6 SAE DOUT6 DOUTB6 VDDB VDDA VSS tr_bit slice_wire={slice_wire}
-XB7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN7 SAE DOUT7 DOUTB7 VDDB VDDA VSS tr_bit slice_wire={slice_wire}
+XB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN0 SAE DOUT0 DOUTB0 VDDB VDDA VSS tr_bit
+XB1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN1 SAE DOUT1 DOUTB1 VDDB VDDA VSS tr_bit
+XB2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN2 SAE DOUT2 DOUTB2 VDDB VDDA VSS tr_bit
+XB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN3 SAE DOUT3 DOUTB3 VDDB VDDA VSS tr_bit
+XB4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN4 SAE DOUT4 DOUTB4 VDDB VDDA VSS tr_bit
+XB5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN5 SAE DOUT5 DOUTB5 VDDB VDDA VSS tr_bit
+XB6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN6 SAE DOUT6 DOUTB6 VDDB VDDA VSS tr_bit
+XB7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB WEN DIN7 SAE DOUT7 DOUTB7 VDDB VDDA VSS tr_bit
 XQ0 DOUT0 DOUTB0 Q0 VDDQ VSS tr_dout
 XQ1 DOUT1 DOUTB1 Q1 VDDQ VSS tr_dout
 XQ2 DOUT2 DOUTB2 Q2 VDDQ VSS tr_dout
@@ -58,6 +57,6 @@ CDIN7 DIN7 VSS 8f
 .ends tittle_ram_split
 
 * the macro: one periphery supply VDD
-.subckt tittle_ram CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 SPEED SLEEP IBIAS VDD VDDA VSS slice_wire=1
-XS CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 SPEED SLEEP IBIAS VDD VDD VDD VDD VDD VDDA VSS tittle_ram_split slice_wire={slice_wire}
+.subckt tittle_ram CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 SPEED SLEEP IBIAS VDD VDDA VSS
+XS CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 SPEED SLEEP IBIAS VDD VDD VDD VDD VDD VDDA VSS tittle_ram_split
 .ends tittle_ram
