@@ -1,30 +1,41 @@
 # tittle-ram: make targets. `make` runs the main job, `make test` what CI runs.
 CONFIG  := signoff/tittle_ram.toml
 PYTHON  ?= python3
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 BENCH   ?= array_rw
 CORNER  ?= tt
 DECKS   := benches/array_rw.sp benches/read_timing.sp benches/half_select.sp \
            benches/wake.sp benches/standby.sp benches/read_energy.sp
 
-.PHONY: all main test pytest signoff sim decks setup clean
+.PHONY: all main test pytest signoff colslice layout plot sim decks setup clean
 
 # the main job: the whole array, checkerboard and inverse, both settings, at typical
 all: main
-main: setup
+main: setup layout
 	signoff sim $(CONFIG) array_rw --corner tt --at pattern=0,1 --at speed=0,1 \
 	    --at vdd=1.8 --at vdda=1.8 --at temp=25 --samples 0
 
 # what CI runs: the measurement tests, then the whole sign-off
-test: setup pytest signoff
+test: setup pytest colslice signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
+# the drawn column slice (build/gds/tr_colslice.gds; klayout.db), its own sign-off, its picture
+layout:
+	$(KLAYOUT_PY) layout/tr_colslice.py
+
+colslice: layout
+	signoff run signoff/colslice.toml
+
+plot: layout
+	$(KLAYOUT_PY) layout/plot_colslice.py
+
 # one bench at one corner while designing: make sim BENCH=read_timing CORNER=ss_hot
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the macro-level decks are generated from their cycle lists; the generated files are

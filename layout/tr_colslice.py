@@ -24,6 +24,7 @@ XBL = 1.26                   # BL met1 centre (BLB at CW - XBL)
 NROW = 16
 GAP = 1.3                    # between the periphery blocks (no abutment rule)
 PX = 0.12                    # x of the periphery blocks' frame (5.6 wide)
+X_VSS, X_PRE, X_VDD = 0.40, 2.80, 5.20   # met3 straps, in that frame (DL, DLB: X_DL, X_DLB)
 
 L = {}
 
@@ -43,8 +44,14 @@ def layers(layout):
     return L
 
 
+def _g(v):
+    return round(v / 0.005) * 0.005
+
+
 def box(cell, lay, x0, y0, x1, y1):
-    cell.shapes(L[lay]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    x0, x1 = sorted((_g(x0), _g(x1)))
+    y0, y1 = sorted((_g(y0), _g(y1)))
+    cell.shapes(L[lay]).insert(db.DBox(x0, y0, x1, y1))
 
 
 def sq(cell, lay, xc, yc, a):
@@ -55,18 +62,7 @@ def label(cell, metal, name, x, y):
     cell.shapes(L[metal + "_lbl"]).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
 
 
-def pin(cell, metal, name, x0, y0, x1, y1):
-    box(cell, metal + "_pin", x0, y0, x1, y1)
-    label(cell, metal, name, (x0 + x1) / 2, (y0 + y1) / 2)
-
-
 # ---- contacts and via stacks (centre xc, yc) ----
-def licon_diff(c, xc, yc):
-    """licon on diffusion with li over it (0.08 along x)."""
-    sq(c, "licon", xc, yc, 0.17)
-    box(c, "li", xc - 0.165, yc - 0.085, xc + 0.165, yc + 0.085)
-
-
 def mcon(c, xc, yc, m1=True):
     sq(c, "mcon", xc, yc, 0.17)
     box(c, "li", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
@@ -114,7 +110,6 @@ def draw_cell(layout):
     ywl = 1.16
     yc = 0.30                        # inverter gate contact
     xvdda = xm - 0.205               # VDDA met1 contact, clear of the gate contact's li
-    half = db.Cell  # noqa: F841 (marker)
     sh = []                          # left-half shapes, rotated 180 deg for the right half
 
     def b(lay, x0, y0, x1, y1):
@@ -265,7 +260,7 @@ def draw_precharge(layout):
     polycon(c, xp, yg)
     mcon(c, xp, yg)
     via1(c, xp, yg)
-    box(c, "m2", xp - 0.16, yg - 0.13, PX + 2.8 + 0.185, yg + 0.13)
+    box(c, "m2", xp - 0.16, yg - 0.13, PX + X_PRE + 0.185, yg + 0.13)
     box(c, "m2", 0.0, yv - 0.16, CW, yv + 0.16)
     # n-tap to VDD above
     ytap = yv + 0.6
@@ -300,7 +295,7 @@ def draw_muxleg(layout):
         # DL: NMOS bottom to PMOS top on li, then up to met2 and the DL met3 line
         xi = x + s * 0.42                   # inner end of the li rows
         xs = x + s * 0.84                   # via stack
-        xd = PX + (1.25 if x < xm else 4.35)
+        xd = PX + (X_DL if x < xm else X_DLB)
         box(c, "li", xi - 0.085, pt, xi + 0.085, nb)
         box(c, "li", min(xi, xs) - 0.085, ydl - 0.085, max(xi, xs) + 0.085, ydl + 0.085)
         mcon(c, xs, ydl)
@@ -378,9 +373,9 @@ def build():
     top.insert(db.DCellInstArray(pre.cell_index(), db.DTrans(db.DVector(0, ypre))))
     ybot = 0.0
     # the blocks' met3 lines joined across the gaps, their strips onto the slice's straps
-    strap = {"VSS": 0.4, "VDD": 5.2, "PRE_B": 2.8}
+    strap = {"VSS": X_VSS, "VDD": X_VDD, "PRE_B": X_PRE}
     for (name, yb, h, ports) in per:
-        for x in (1.25, 4.35):
+        for x in (X_DL, X_DLB):
             box(top, "m3", PX + x - 0.15, yb, PX + x + 0.15, ymux + 0.1)
         for (net, m, x, y) in ports:
             if m == "m2" and net in strap:
@@ -393,14 +388,14 @@ def build():
         box(top, "m1", x - 0.115, ymux + mux_y["top"] - 0.2, x + 0.115, y0)
     # met3 straps: VSS, PRE_B, VDD
     ysv = (y0 - 1.055, ytop + 1.055)               # the tap rows' met2 VSS bars
-    box(top, "m3", PX + 0.15, ybot, PX + 0.65, ysv[1] + 0.3)
+    box(top, "m3", PX + X_VSS - 0.25, ybot, PX + X_VSS + 0.25, ysv[1] + 0.3)
     for y in ysv:
-        via2(top, PX + 0.4, y)
-    box(top, "m3", PX + 2.65, ybot, PX + 2.95, ypre + pre_y["pre_b"] + 0.165)
-    via2(top, PX + 2.8, ypre + pre_y["pre_b"])
-    box(top, "m3", PX + 4.95, ybot, PX + 5.45, ypre + pre_y["vdd"] + 0.3)
-    via2(top, PX + 5.2, ypre + pre_y["vdd"])
-    via2(top, PX + 5.2, ymux + mux_y["vdd"])
+        via2(top, PX + X_VSS, y)
+    box(top, "m3", PX + X_PRE - 0.15, ybot, PX + X_PRE + 0.15, ypre + pre_y["pre_b"] + 0.165)
+    via2(top, PX + X_PRE, ypre + pre_y["pre_b"])
+    box(top, "m3", PX + X_VDD - 0.25, ybot, PX + X_VDD + 0.25, ypre + pre_y["vdd"] + 0.3)
+    via2(top, PX + X_VDD, ypre + pre_y["vdd"])
+    via2(top, PX + X_VDD, ymux + mux_y["vdd"])
     # ports
     for i in range(NROW):
         yw = y0 + i * CH + (1.16 if i % 2 == 0 else CH - 1.16)
@@ -410,15 +405,492 @@ def build():
     label(top, "m1", "VDDA", CW / 2, y0 + 0.7)
     label(top, "m2", "SEL", 3.0, ymux + mux_y["sel"])
     label(top, "m2", "SELB", 3.0, ymux + mux_y["selb"])
-    label(top, "m3", "VSS", PX + 0.4, y0)
-    label(top, "m3", "VDD", PX + 5.2, y0)
-    label(top, "m3", "PRE_B", PX + 2.8, y0)
-    label(top, "m3", "DL", PX + 1.25, ymux + 0.5)
-    label(top, "m3", "DLB", PX + 4.35, ymux + 0.5)
+    label(top, "m3", "VSS", PX + X_VSS, y0)
+    label(top, "m3", "VDD", PX + X_VDD, y0)
+    label(top, "m3", "PRE_B", PX + X_PRE, y0)
+    label(top, "m3", "DL", PX + X_DL, ymux + 0.5)
+    label(top, "m3", "DLB", PX + X_DLB, ymux + 0.5)
     return layout, top
 
 
-PERIPHERY = []
+# ---- the periphery blocks: write driver and sense amplifier (5.6 um wide, own frame) ----
+# Drawn with their own pen (mirror about the block's axis, contacted strips); placed at x = PX.
+
+PW = 5.6                # periphery block width
+XA = PW / 2             # axis of both blocks
+X_DL, X_DLB = 1.25, 4.35
+X_DOUT, X_DOUTB = 2.05, 3.55
+M3_W = 0.3
+
+# tr_wdrv devices (W, L) as in cells/tr_wdrv.spice
+WD_INV_P = (0.42, 0.35)
+WD_INV_N = (0.42, 0.15)
+WD_STACK = (2.0, 0.15)  # XNLE XNLD XNRE XNRD
+
+# tr_sa devices (W, L) as in cells/tr_sa.spice
+SA_PRE = (0.84, 0.15)   # XPPL XPPR XPEQ
+SA_TAIL = (1.5, 0.15)   # two fingers of W/2
+SA_IN = (3.0, 0.4)      # XIN1 XIN2
+SA_LN = (3.0, 0.3)      # XLN1 XLN2
+SA_LP = (2.0, 0.15)     # XLP1 XLP2
+SA_RST = (0.6, 0.15)    # XRS1 XRS2 XRX1 XRX2
+SA_SRP_IN = (1.5, 0.2)  # XSP1 XRP1
+SA_SRP_FB = (0.5, 0.2)  # XSP2 XRP2
+SA_SRN = (1.0, 0.15)    # XSN1 XSN2 XRN1 XRN2
+
+# rules (um)
+LIC = 0.17              # licon, mcon
+GC = 0.055              # diffusion contact to gate
+SEC = 0.28              # contacted section between gates
+END = 0.27              # contacted section at a diffusion end
+IMP = 0.125             # implant over diffusion
+NW = 0.18               # n-well over p-diffusion and n-tap
+TAP_H = 0.41
+
+
+class Pen:
+    """Boxes in one cell; m=True also draws the mirror image about the axis."""
+
+    def __init__(self, cell, L):
+        self.c, self.L = cell, L
+
+    def box(self, lay, x1, y1, x2, y2, m=False):
+        box(self.c, lay, x1, y1, x2, y2)
+        if m:
+            box(self.c, lay, 2 * XA - x1, y1, 2 * XA - x2, y2)
+
+    def sq(self, lay, x, y, w, h=None, m=False):
+        h = w if h is None else h
+        self.box(lay, x - w / 2, y - h / 2, x + w / 2, y + h / 2, m)
+
+    # contacts and vias, centred on (x, y)
+    def pc(self, x, y, m=False, horiz=False, li_v=False, pad=True):
+        """poly contact: licon, poly pad, npc, li pad"""
+        self.sq("licon", x, y, LIC, m=m)
+        if not pad:
+            pass
+        elif horiz:
+            self.sq("poly", x, y, LIC + 0.16, LIC + 0.1, m=m)
+        else:
+            self.sq("poly", x, y, LIC + 0.1, LIC + 0.16, m=m)
+        self.sq("npc", x, y, LIC + 0.2, m=m)
+        if li_v:
+            self.sq("li", x, y, LIC, LIC + 0.17, m=m)
+        else:
+            self.sq("li", x, y, LIC + 0.17, LIC, m=m)
+
+    def mcon(self, x, y, m=False, horiz=False):
+        self.sq("mcon", x, y, LIC, m=m)
+        self.sq("li", x, y, LIC, m=m)
+        if horiz:
+            self.sq("m1", x, y, LIC + 0.12, LIC + 0.06, m=m)
+        else:
+            self.sq("m1", x, y, LIC + 0.06, LIC + 0.12, m=m)
+
+    def via(self, x, y, m=False):
+        self.sq("via", x, y, 0.15, m=m)
+        self.sq("m1", x, y, 0.26, 0.32, m=m)
+        self.sq("m2", x, y, 0.32, 0.26, m=m)
+
+    def via2(self, x, y, m=False):
+        self.sq("via2", x, y, 0.2, m=m)
+        self.sq("m2", x, y, 0.37, 0.28, m=m)
+        self.sq("m3", x, y, 0.33, m=m)
+
+    def m1_m3(self, x, y, m=False):
+        """via and via2 stacked: met1 to met3"""
+        self.via(x, y, m)
+        self.via2(x, y, m)
+
+    def strip(self, x0, y0, w, items, m=False, ext=(0.13, 0.13)):
+        """One diffusion strip from x0: items = [sec, l, sec, l, ..., sec] (section widths and
+        gate lengths). Contacts a column in every section, with li over them. Returns the
+        sections and gates as (x1, x2) pairs and the contact column of each section."""
+        x, secs, gates, cx = x0, [], [], []
+        for i, v in enumerate(items):
+            (secs if i % 2 == 0 else gates).append((x, x + v))
+            x += v
+        self.box("diff", x0, y0, x, y0 + w, m)
+        n = int((w - 0.12 + LIC) / (2 * LIC) + 1e-6)
+        span = n * LIC + (n - 1) * LIC
+        yb = y0 + (w - span) / 2
+        for i, (a, b) in enumerate(secs):
+            if i == 0:
+                xc = b - GC - LIC / 2
+            elif i == len(secs) - 1:
+                xc = a + GC + LIC / 2
+            else:
+                xc = (a + b) / 2
+            cx.append(xc)
+            for k in range(n):
+                self.sq("licon", xc, yb + LIC / 2 + k * 2 * LIC, LIC, m=m)
+            self.box("li", xc - LIC / 2, yb - 0.08, xc + LIC / 2, yb + span + 0.08, m)
+        for (a, b) in gates:
+            self.box("poly", a, y0 - ext[0], b, y0 + w + ext[1], m)
+        return secs, gates, cx
+
+    def mcons(self, x, y1, y2, m=False):
+        """mcons up a contact column's li, met1 over them"""
+        k = int((y2 - y1 - LIC) / 0.36 + 1e-6) + 1
+        yb = (y1 + y2) / 2 - (k - 1) * 0.18
+        for i in range(k):
+            self.sq("mcon", x, yb + 0.36 * i, LIC, m=m)
+        self.box("m1", x - 0.115, yb - 0.145, x + 0.115, yb + 0.36 * (k - 1) + 0.145, m)
+
+    def tap_row(self, x1, x2, y, n_type, m1=True):
+        """contacted tap row (n-tap in n-well, p-tap), li over it, met1 over the li"""
+        self.box("tap", x1, y, x2, y + TAP_H)
+        self.box("nsdm" if n_type else "psdm", x1 - IMP, y - IMP, x2 + IMP, y + TAP_H + IMP)
+        yc = y + TAP_H / 2
+        k = int((x2 - x1 - 0.24 + LIC) / (2 * LIC) + 1e-6)
+        xs = x1 + (x2 - x1 - (2 * k - 1) * LIC) / 2
+        for i in range(k):
+            self.sq("licon", xs + LIC / 2 + 2 * LIC * i, yc, LIC)
+        self.box("li", x1 + 0.04, yc - LIC / 2, x2 - 0.04, yc + LIC / 2)
+        if m1:
+            k = int((x2 - x1 - 0.2 + 0.19) / 0.36 + 1e-6)
+            xs = x1 + (x2 - x1 - (0.36 * k - 0.19)) / 2
+            for i in range(k):
+                self.sq("mcon", xs + LIC / 2 + 0.36 * i, yc, LIC)
+            self.box("m1", x1 + 0.05, yc - 0.145, x2 - 0.05, yc + 0.145)
+        return yc
+
+    def rail_vias(self, xs, y):
+        """met1 to a met2 strip at y, at each x"""
+        for x in xs:
+            self.sq("via", x, y, 0.15)
+            self.sq("m1", x, y, 0.32, 0.29)
+
+    def label(self, name, lay, x, y, pin_box=None):
+        self.c.shapes(self.L[lay + "_lbl"]).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+        if pin_box is not None and lay + "_pin" in self.L:
+            box(self.c, lay + "_pin", *pin_box)
+
+    def strip_m2(self, name, y1, y2, label=True):
+        self.box("m2", 0, y1, PW, y2)
+        if label:
+            self.label(name, "m2", 1.8, (y1 + y2) / 2, (0, y1, PW, y2))
+
+    def line_m3(self, name, x, y1, y2):
+        self.box("m3", x - M3_W / 2, y1, x + M3_W / 2, y2)
+        self.label(name, "m3", x, y2 - 0.3, (x - M3_W / 2, y1, x + M3_W / 2, y2))
+
+
+def draw_wdrv(layout, L):
+    cell = layout.create_cell("tr_wdrv")
+    p = Pen(cell, L)
+    w, l = WD_STACK
+    wn, ln = WD_INV_N
+    wp, lp = WD_INV_P
+
+    # n-tap, VDD
+    yv = p.tap_row(0.3, PW - 0.3, 0.2, True)
+    p.strip_m2("VDD", yv - 0.24, yv + 0.24)
+    p.rail_vias([0.8, 1.6, 3.2, 4.0, 4.8], yv)
+
+    # data inverter: PMOS at the bottom, NMOS above, one gate (DIN)
+    xi = 2.35
+    yp = 0.9
+    sp, gp, cp = p.strip(xi - END - lp / 2, yp, wp, [END, lp, END])
+    p.box("psdm", sp[0][0] - IMP, yp - IMP, sp[1][1] + IMP, yp + wp + IMP)
+    p.box("nwell", 0, 0, PW, yp + wp + NW)
+    ypc = yp + wp + 0.235 + LIC / 2
+    yn = ypc + LIC / 2 + 0.195
+    sn, gn, cn = p.strip(xi - END - ln / 2, yn, wn, [END, ln, END])
+    p.box("nsdm", sn[0][0] - IMP, yn - IMP, sn[1][1] + IMP, yn + wn + IMP)
+    p.box("poly", gp[0][0], yp + wp, gp[0][1], yn - 0.13)
+    p.pc(xi, ypc, horiz=True)
+    x_din = 3.55
+    p.box("li", xi, ypc - LIC / 2, x_din + LIC / 2, ypc + LIC / 2)
+    p.mcon(x_din, ypc)
+    # VDD and VSS ends on li to their taps
+    p.box("li", cp[1] - LIC / 2, yv, cp[1] + LIC / 2, yp + wp / 2)
+
+    # p-tap, VSS
+    yt = yn + wn + 0.28
+    ys = p.tap_row(0.3, PW - 0.3, yt, False, m1=False)
+    p.box("li", cn[1] - LIC / 2, yn + wn / 2, cn[1] + LIC / 2, ys)
+    p.strip_m2("VSS", ys - 0.24, ys + 0.24)
+    for x in (0.8, 1.5, XA, 4.1, 4.8):
+        p.mcon(x, ys, horiz=True)
+        p.rail_vias([x], ys)
+
+    # DIN strip
+    yd = ys + 0.24 + 0.14 + 0.16
+    p.strip_m2("DIN", yd - 0.15, yd + 0.15)
+    p.via(x_din, yd)
+
+    # pull-down stacks: DL [WEN] NL [DINB] VSS [DIN] NR [WEN] DLB
+    y0 = yd + 0.9
+    items = [END, l, SEC, l, 0.5, l, SEC, l, END]
+    x0 = XA - sum(items) / 2
+    s, g, cs = p.strip(x0, y0, w, items)
+    p.box("nsdm", x0 - IMP, y0 - IMP, 2 * XA - x0 + IMP, y0 + w + IMP)
+    # DINB and DIN gates: contacts below, li out to the sides
+    yg = y0 - 0.19 - LIC / 2
+    x_dinb = (cp[0] + cn[0]) / 2
+    for k, xo in ((1, x_dinb), (2, x_din)):
+        xg = (g[k][0] + g[k][1]) / 2
+        p.pc(xg, yg)
+        p.box("li", min(xg, xo), yg - LIC / 2, max(xg, xo), yg + LIC / 2)
+        p.mcon(xo, yg)
+    p.box("m1", x_din - 0.115, ypc, x_din + 0.115, yg)
+    # DINB: inverter output (both ends) up to its gate
+    p.mcon(cp[0], yp + wp / 2)
+    p.mcon(cn[0], yn + wn / 2)
+    p.box("m1", cp[0] - 0.115, yp + wp / 2 - 0.145, cn[0] + 0.115, yg)
+    # VSS: middle section down to the VSS strip
+    p.mcon(XA, y0 + 0.3)
+    p.box("m1", XA - 0.115, ys, XA + 0.115, y0 + 0.3)
+    # WEN: both outer gates joined above the stack, one contact
+    yb = y0 + w + 0.13 + 0.21
+    p.box("poly", g[0][0], yb, g[3][1], yb + 0.27)
+    for k in (0, 3):
+        p.box("poly", g[k][0], y0 + w, g[k][1], yb)
+    p.pc(XA, yb + 0.135, horiz=True)
+    yw = yb + 0.135 + 0.5
+    p.mcon(XA, yb + 0.135)
+    p.box("m1", XA - 0.115, yb + 0.135, XA + 0.115, yw)
+    p.rail_vias([XA], yw)
+    p.strip_m2("WEN", yw - 0.15, yw + 0.15)
+    # DL, DLB: end sections over met1 to the met3 lines
+    ym = y0 + w / 2
+    for xc, xm in ((cs[0], X_DL), (cs[4], X_DLB)):
+        p.mcon(xc, ym)
+        p.box("m1", min(xc, xm) - 0.16, ym - 0.16, max(xc, xm) + 0.16, ym + 0.16)
+        p.m1_m3(xm, ym)
+    top = yw + 0.15
+    p.line_m3("DL", X_DL, 0, top)
+    p.line_m3("DLB", X_DLB, 0, top)
+    return cell
+
+
+def draw_sa(layout, L):
+    cell = layout.create_cell("tr_sa")
+    p = Pen(cell, L)
+    X_EDGE = 0.215          # SAE, met1 up both edges
+
+    # --- bottom: the SR latch's cross lines (met2), its NMOS ---
+    ya, yb_ = 0.23, 0.66     # DOUTB to the left gate, DOUT to the right gate
+    w, l = SA_SRN
+    items = [END, l, SEC, l, 0.7, l, SEC, l, END]   # Q [QB] NS [S] VSS [S'] NR [Q] QB
+    x0 = XA - sum(items) / 2
+    ypc = 0.95
+    yn = ypc + LIC / 2 + 0.19
+    s, g, cx = p.strip(x0, yn, w, items)
+    p.box("nsdm", x0 - IMP, yn - IMP, 2 * XA - x0 + IMP, yn + w + IMP)
+    xq = (g[0][0] + g[0][1]) / 2                    # QB gate (left), Q gate (right, mirror)
+    p.pc(xq, ypc, m=True)
+    p.mcon(xq, ypc, m=True)
+    p.box("m1", xq - 0.115, ya, xq + 0.115, ypc)
+    p.box("m1", 2 * XA - xq - 0.115, yb_, 2 * XA - xq + 0.115, ypc)
+    p.via(xq, ya)
+    p.via(2 * XA - xq, yb_)
+    p.box("m2", xq - 0.16, ya - 0.13, X_DOUTB, ya + 0.13)
+    p.box("m2", X_DOUT, yb_ - 0.13, 2 * XA - xq + 0.16, yb_ + 0.13)
+    p.via2(X_DOUTB, ya)
+    p.via2(X_DOUT, yb_)
+    # Q end sections to DOUT / DOUTB
+    ym = yn + w / 2
+    p.mcon(cx[0], ym, m=True, horiz=True)
+    p.box("m1", cx[0] - 0.145, ym - 0.16, X_DOUT + 0.16, ym + 0.16, m=True)
+    p.m1_m3(X_DOUT, ym, m=True)
+    # SN / SP gates: contacts above the row
+    xs = (g[1][0] + g[1][1]) / 2
+    yspc = yn + w + 0.19 + LIC / 2
+    p.pc(xs, yspc, m=True)
+    p.mcon(xs, yspc, m=True)
+    x_sn = 2.52                                     # SN met1 (SP mirrored)
+
+    # --- p-tap, VSS; SAE strip ---
+    yt = yspc + LIC / 2 + 0.235
+    yv = p.tap_row(0.45, PW - 0.45, yt, False, m1=False)
+    p.box("li", XA - LIC / 2, ym, XA + LIC / 2, yv)  # VSS middle section
+    p.strip_m2("VSS", yv - 0.24, yv + 0.24)
+    for x in (0.8, 1.5):
+        p.mcon(x, yv, m=True, horiz=True)
+        p.rail_vias([x, 2 * XA - x], yv)
+    ysae = yv + 0.24 + 0.14 + 0.15
+    p.strip_m2("SAE", ysae - 0.15, ysae + 0.15)
+    p.rail_vias([X_EDGE, PW - X_EDGE], ysae)
+
+    # --- tail: one finger under each outer end of the core, TAIL [SAE] VSS ---
+    wt, lt = SA_TAIL
+    wt /= 2
+    ytpc = ysae + 0.15 + 0.24
+    ytl = ytpc + LIC / 2 + 0.19
+    st, gt, ct = p.strip(0.55, ytl, wt, [END, lt, END], m=True)
+    p.box("nsdm", 0.55 - IMP, ytl - IMP, st[1][1] + IMP, ytl + wt + IMP, m=True)
+    xtp = 0.45
+    p.box("poly", xtp - 0.165, ytpc - 0.165, gt[0][1], ytl - 0.13, m=True)
+    p.pc(xtp, ytpc, m=True, pad=False)
+    p.box("li", X_EDGE - LIC / 2, ytpc - LIC / 2, xtp, ytpc + LIC / 2, m=True)
+    p.mcon(X_EDGE, ytpc, m=True)
+    p.box("li", ct[1] - LIC / 2, yv, ct[1] + LIC / 2, ytl + wt / 2, m=True)  # VSS
+
+    # --- core: TAIL [dummy] TAIL [IN] X [LN] S | S' [LN] X' [IN] TAIL [dummy] TAIL ---
+    wc = SA_IN[0]
+    yc = 5.75
+    items = [END, SA_IN[1], SEC, SA_IN[1], SEC, SA_LN[1], END]
+    xc0 = XA - 0.15 - sum(items)
+    sc, gc, cc = p.strip(xc0, yc, wc, items, m=True)
+    p.box("nsdm", xc0 - IMP, yc - IMP, 2 * XA - xc0 + IMP, yc + wc + IMP)
+    # TAIL: li bar under the ends, dummy gates on it, met2 across
+    ylb = yc - 0.19 - LIC / 2
+    p.box("li", cc[0] - LIC / 2, ylb - LIC / 2, cc[1] + LIC / 2, ylb + LIC / 2, m=True)
+    for k in (0, 1):
+        p.box("li", cc[k] - LIC / 2, ylb, cc[k] + LIC / 2, yc + 0.3, m=True)
+    p.pc((gc[0][0] + gc[0][1]) / 2, ylb, m=True, li_v=False)
+    p.box("li", ct[0] - LIC / 2, ytl + wt / 2, ct[0] + LIC / 2, ylb, m=True)
+    xtv = 1.2
+    p.mcon(xtv, ylb, m=True, horiz=True)
+    p.via(xtv, ylb, m=True)
+    p.box("m2", xtv - 0.16, ylb - 0.13, 2 * XA - xtv + 0.16, ylb + 0.13)
+    # X and S columns on met1
+    ytop = yc + wc
+    p.mcons(cc[2], yc + 0.2, ytop - 0.2, m=True)
+    p.mcons(cc[3], yc + 0.2, ytop - 0.2, m=True)
+
+    # --- cross-coupled gates between the core and the LP row ---
+    y_pr = ytop + 0.19 + LIC / 2          # pad of the right column (SN), DL/DLB gate contacts
+    y_pl = y_pr + 0.34                    # pad of the left column (SP)
+    ylp = y_pl + LIC / 2 + 0.235
+    xcol = (gc[2][0] + gc[2][1]) / 2      # LN gate centre
+    wl, ll = SA_LP
+    p.box("poly", gc[2][0], ytop, gc[2][1], ylp - 0.13, m=True)
+    p.pc(xcol, y_pl, horiz=True)
+    p.pc(2 * XA - xcol, y_pr, horiz=True)
+    p.mcon(x_sn, y_pr)                    # SN to the right column
+    p.box("li", x_sn, y_pr - LIC / 2, 2 * XA - xcol, y_pr + LIC / 2)
+    p.mcon(2 * XA - x_sn, y_pl)            # SP to the left column
+    p.box("li", xcol, y_pl - LIC / 2, 2 * XA - x_sn, y_pl + LIC / 2)
+    # DL / DLB: input gate contacts, li out to the met3 line
+    xin = (gc[1][0] + gc[1][1]) / 2 - 0.055
+    p.box("poly", gc[1][0], ytop, gc[1][1], y_pr, m=True)
+    p.pc(xin, y_pr, m=True, horiz=True)
+    p.box("li", X_DL - LIC / 2, y_pr - LIC / 2, xin, y_pr + LIC / 2, m=True)
+    p.mcon(X_DL, y_pr, m=True, horiz=True)
+    p.m1_m3(X_DL, y_pr, m=True)
+    p.box("npc", xin - 0.185, y_pr - 0.185, xcol + 0.185, y_pl + 0.185)
+    p.box("npc", 2 * XA - xin + 0.185, y_pr - 0.185, 2 * XA - xcol - 0.185, y_pl + 0.185)
+
+    # --- LP row: VDD [LP] S | S' [LP] VDD, gates on the LN columns ---
+    xlp0 = gc[2][1] - ll - END
+    slp, glp, clp = p.strip(xlp0, ylp, wl, [END, ll, END], m=True)
+    p.box("psdm", xlp0 - IMP, ylp - IMP, 2 * XA - xlp0 + IMP, ylp + wl + IMP)
+    p.mcons(clp[1], ylp + 0.2, ylp + wl - 0.2, m=True)
+    # X: met1 from the core up and over to the reset row
+    x_x = 1.66
+    yj = y_pl + 0.2
+    p.box("m1", x_x - 0.115, yj - 0.115, cc[2] + 0.115, yj + 0.115, m=True)
+    p.box("m1", cc[2] - 0.115, ytop - 0.3, cc[2] + 0.115, yj, m=True)
+    # S columns: met1 from the SR NMOS gate to the SR PMOS gate (drawn after the rows)
+
+    # --- reset row: X [RX] VDD [RS] S | ..., SAE bar below, contact out to the edge ---
+    wr, lr = SA_RST
+    ybar = ylp + wl + 0.13 + 0.21
+    yr = ybar + 0.27 + 0.21
+    xr0 = cc[3] - GC - LIC / 2 - lr - SEC - lr - END
+    sr, gr, cr = p.strip(xr0, yr, wr, [END, lr, SEC, lr, END], m=True, ext=(yr - ybar, 0.13))
+    p.box("psdm", xr0 - IMP, yr - IMP, 2 * XA - xr0 + IMP, yr + wr + IMP)
+    xrp = 1.55
+    p.box("poly", xrp - 0.165, ybar, gr[1][1], ybar + 0.27, m=True)
+    p.pc(xrp, ybar + 0.135, m=True, horiz=True, pad=False)
+    p.box("li", X_EDGE, ybar + 0.135 - LIC / 2, xrp, ybar + 0.135 + LIC / 2, m=True)
+    p.mcon(X_EDGE, ybar + 0.135, m=True)
+    p.box("m1", X_EDGE - 0.115, ysae, X_EDGE + 0.115, ybar + 0.135, m=True)
+    p.box("m1", x_x - 0.115, yj, x_x + 0.115, yr + wr / 2, m=True)
+    p.mcon(cr[0], yr + wr / 2, m=True)
+    p.mcon(cr[2], yr + wr / 2, m=True)
+
+    # --- SR latch PMOS: VDD [QB] Q [S] VDD [S] Q [S] VDD [S'] Q' ... , one strip ---
+    wsp, lsp = SA_SRP_FB
+    yspb = yr + wr + 0.13 + 0.21
+    ysp = yspb + 0.27 + 0.235 + 0.05
+    half = [END, lsp, SEC, lsp, SEC, lsp, SEC, lsp]
+    items = half + [SEC] + half[::-1]
+    xs0 = XA - sum(items) / 2
+    ss, gs, cs = p.strip(xs0, ysp, wsp, items)
+    p.box("psdm", xs0 - IMP, ysp - IMP, 2 * XA - xs0 + IMP, ysp + wsp + IMP)
+    # S gates joined below, contact on the inner gate
+    p.box("poly", gs[1][0], yspb, gs[3][1], yspb + 0.27, m=True)
+    for k in (1, 2, 3):
+        p.box("poly", gs[k][0], yspb + 0.27, gs[k][1], ysp, m=True)
+    xsg = cs[3]
+    ysg = yspb + 0.135
+    p.pc(xsg, ysg, m=True, pad=False)
+    p.box("npc", xsg - 0.185, ysg - 0.185, 2 * XA - xsg + 0.185, ysg + 0.185)
+    p.mcon(xsg, ysg, m=True, horiz=True)
+    p.box("m1", x_sn - 0.115, yspc, x_sn + 0.115, ysg + 0.115, m=True)
+    p.box("m1", xsg, ysg - 0.115, x_sn + 0.115, ysg + 0.115, m=True)
+    p.box("m1", xs - 0.115, yspc - 0.145, x_sn + 0.115, yspc + 0.145, m=True)
+    # QB gate (left) and Q gate (right): contacts below, cross lines on met2
+    xqg = (gs[0][0] + gs[0][1]) / 2
+    p.box("poly", gs[0][0], ysg - 0.165, gs[0][1], ysp, m=True)
+    p.pc(xqg, ysg, m=True)
+    p.mcon(xqg, ysg, m=True)
+    y_b2 = ysg - 0.5
+    p.via(xqg, ysg)
+    p.box("m2", xqg - 0.16, ysg - 0.13, X_DOUTB, ysg + 0.13)
+    p.via2(X_DOUTB, ysg)
+    p.box("m1", 2 * XA - xqg - 0.115, y_b2, 2 * XA - xqg + 0.115, ysg, m=False)
+    p.via(2 * XA - xqg, y_b2)
+    p.box("m2", X_DOUT, y_b2 - 0.13, 2 * XA - xqg + 0.16, y_b2 + 0.13)
+    p.via2(X_DOUT, y_b2)
+    # Q sections to DOUT
+    ymp = ysp + wsp / 2
+    p.mcon(cs[1], ymp, m=True, horiz=True)
+    p.mcon(cs[3], ymp, m=True, horiz=True)
+    p.box("m1", cs[1] - 0.145, ymp - 0.16, cs[3] + 0.145, ymp + 0.16, m=True)
+    p.m1_m3(X_DOUT, ymp, m=True)
+    # VDD on li: LP and reset sections up to the SR PMOS's VDD section
+    x_vs = cs[2]
+    p.box("li", clp[0] - LIC / 2, ylp + 0.2, clp[0] + LIC / 2, yr + 0.3, m=True)
+    yjv = yr + wr + 0.12
+    p.box("li", cr[1] - LIC / 2, yr + 0.3, cr[1] + LIC / 2, yjv, m=True)
+    p.box("li", x_vs - LIC / 2, yjv - LIC / 2, cr[1] + LIC / 2, yjv + LIC / 2, m=True)
+    p.box("li", x_vs - LIC / 2, yjv, x_vs + LIC / 2, ysp + 0.2, m=True)
+
+    # --- n-tap, VDD ---
+    ytn = ysp + wsp + 0.3
+    yvd = p.tap_row(0.45, PW - 0.45, ytn, True)
+    p.strip_m2("VDD", yvd - 0.24, yvd + 0.24)
+    p.rail_vias([0.8, 1.6, 4.0, 4.8], yvd)
+    for k in (0, 2, 4, 6, 8):
+        p.box("li", cs[k] - LIC / 2, ysp + 0.2, cs[k] + LIC / 2, yvd)
+
+    # --- DL/DLB precharge and equalize: VDD [PPL] DL [PEQ] DLB [PPR] VDD ---
+    wpp, lpp = SA_PRE
+    ypp = ytn + TAP_H + 0.3
+    items = [END, lpp, SEC, lpp, SEC, lpp, END]
+    xp0 = XA - sum(items) / 2
+    sp, gp, cp = p.strip(xp0, ypp, wpp, items)
+    p.box("psdm", xp0 - IMP, ypp - IMP, 2 * XA - xp0 + IMP, ypp + wpp + IMP)
+    p.box("nwell", 0, ylp - NW, PW, ypp + wpp + NW)
+    for k in (0, 3):
+        p.box("li", cp[k] - LIC / 2, yvd, cp[k] + LIC / 2, ypp + 0.3)
+    ypb = ypp + wpp + 0.235 + LIC / 2
+    p.box("poly", gp[0][0], ypp + wpp + 0.13, gp[2][1], ypb + 0.135)
+    p.pc(XA, ypb, horiz=True, pad=False)
+    p.mcon(XA, ypb)
+    ypre = ypb + 0.5
+    p.box("m1", XA - 0.115, ypb, XA + 0.115, ypre)
+    p.rail_vias([XA], ypre)
+    p.strip_m2("PRE_B", ypre - 0.15, ypre + 0.15)
+    ydl = ypp + wpp / 2
+    p.mcon(cp[1], ydl, m=True)
+    p.box("m1", X_DL - 0.16, ydl - 0.16, cp[1] + 0.115, ydl + 0.16, m=True)
+    p.m1_m3(X_DL, ydl, m=True)
+
+    top = ypre + 0.15
+    p.line_m3("DL", X_DL, 0, top)
+    p.line_m3("DLB", X_DLB, 0, top)
+    p.line_m3("DOUT", X_DOUT, 0, ymp + 0.165)
+    p.line_m3("DOUTB", X_DOUTB, 0, ymp + 0.165)
+    return cell
+
+
+PERIPHERY = [draw_sa, draw_wdrv]
 
 
 def main():
