@@ -71,3 +71,25 @@ Each failure met while designing, with its cause and its fix, block by block.
   NAND3 and WL driver halved, FAST pair of the chain three times the current. Result: 7.10 pJ
   (control 1.86, timer 1.57, decoder 0.91, columns 2.48, Q 0.29), still unmet; access at ss_hot
   went from 3.26 to 2.66 ns as a side effect. Next: end the wordline before SAE, smaller SA.
+
+## The drawn slice
+- **The bit cell did not fit the first 5.6 um pitch.** Cause: the two centre gate contacts of
+  the cross-couple need 0.34 um between their li, and the p strips, n-well and n strips stack
+  from the centre outwards, which left the inverter gates' end caps 0.115 um from the cell's
+  side, where a mirrored neighbour column's would touch them. Fix: pitch 5.84 um (end cap 0.13
+  plus half a poly space); the periphery blocks stay 5.6 um wide, centred.
+- **Magic: poly contact spacing to P-diffusion < 0.235 um (licon.9 + psdm.5a).** Cause: the centre
+  gate contacts were placed 0.19 um (licon to diffusion) from the p strips, but psdm must clear a
+  poly contact by 0.11 um and enclose the p strip by 0.125 um. Fix: each contact sits 0.1 um
+  past its gate line, away from the p strip's end, so the corner distance is 0.24 um.
+- **KLayout poly.2 (0.20 < 0.21 um) between the two gate lines.** Cause: the pull-up's L = 0.4 um
+  was carried along the whole gate line to the centre contact. Fix: 0.4 um only over the p strip
+  and 0.13 um either side (Magic's poly.8 wants that much of the wide part past the diffusion).
+- **nsdm/psdm width and spacing at the array's ends.** Cause: the implant over the half contacts
+  of the last cell (n outside the well, p inside) met the tap row's opposite implants corner to
+  corner. Fix: a 0.38 um band with no implant between them.
+- **N-well spacing 0.95 < 1.27 um.** Cause: the precharge's VDD well sat too close to the tap
+  row's VDDA well. Fix: 2.75 um from the array's edge to the precharge.
+- **A half mcon at the array's end lacked met1 (met1.4).** Cause: the bitlines' met1 stopped at
+  the last cell's edge while its shared contact hangs half outside. Fix: the tap rows carry BL,
+  BLB, VDDA and both VSS lines through.
