@@ -22,7 +22,8 @@ each size beside its device).
 ## Results
 
 Figures of the CI run named under the table (signoff's spec/table.md). Every figure is
-on the schematic: the column slice is not drawn yet, so nothing is extracted.
+on the schematic: that run predates the drawn column slice (below), whose extraction the
+macro's benches now simulate.
 
 | row | limit | figure | where | state |
 |---|---|---|---|---|
@@ -51,11 +52,35 @@ Run: `.ci/run` on a clean clone of commit 9370f21 with an empty HOME, 2026-12-25
 cores (spec 3042 s, faults 546 s); verdict SIGNOFF OPEN, everything that failed on
 signoff/pending. An earlier `signoff run` in the work tree gave the same table.
 
+## The drawn column slice
+
+layout/tr_colslice.py draws the even column of a bit with klayout.db (`make layout` writes
+build/gds/tr_colslice.gds; layout/CONVENTIONS.txt has its layers and line positions):
+precharge at the top, 16 mirrored cells between two tap rows, one mux leg, the write driver
+and the SA, all on the kit's ordinary logic rules. The cells' n-well is on VDDA, the
+periphery's wells on VDD. `make colslice` signs it off alone (signoff/colslice.toml: Magic and
+KLayout DRC, netgen LVS against cells/levels/tr_colslice.spice, a write-read bench on its
+extraction at tt, ss_hot and ff_hot, and the planted fault blb_mcon_missing). Picture:
+doc/tr_colslice.png (`make plot`).
+
+| figure | value | run |
+|---|---|---|
+| bit cell | 5.84 x 1.40 um = 8.18 um2 (estimate in tr_cell.spice: about 9 um2) | drawn pitch |
+| slice | 5.84 x 60.2 um = 351.7 um2 (cells and taps 25.3 um, SA 17.3, write driver 7.4) | colslice, tr_colslice.area_um2 |
+| read errors, write 1 and 0 then read | 0 | colslice bench, tt, ss_hot, ff_hot |
+| DL - DLB at SAE | least 1168 mV (limit 100) | colslice bench, ss_hot |
+| wiring of the slice | BL 6.2 fF, DL 7.7 fF, PRE_B 11.7 fF, WL 1.7 fF | Magic extraction ("c") |
+
+In the macro the even columns are simulated from this extraction. Their inner nets are named
+as in a flat extraction: a cell's nodes are `v(xram.xs.xb0.xev.xc0_q)` and `..._qb` (xcN for
+row N), DL and DLB are the bit's `v(xram.xs.xb0.dl)` and `v(xram.xs.xb0.dlb)`.
+
 ## The two commands
 
     make          # the main job: the whole array writes and reads every word at typical,
                   # checkerboard and inverse, FAST and SAFE, and prints its bit errors
-    make test     # what CI runs: the measurement tests (pytest), then the whole sign-off
+    make test     # what CI runs: the measurement tests (pytest), the slice's sign-off, then
+                  # the whole sign-off
 
 `make sim BENCH=read_timing CORNER=ss_hot` runs one bench at one corner. On a fresh machine of
 this kind both commands install what they need (tools/setup.sh: the Python packages numpy and
@@ -76,11 +101,12 @@ FAIL or ERROR fails CI.
 | path | what |
 |---|---|
 | cells/*.spice | leaf blocks: tr_cell, tr_precharge, tr_muxleg, tr_wdrv, tr_sa, tr_dout, tr_rowdec, tr_timer, tr_ctrl |
-| cells/levels/*.spice | the levels above (column, slice, bit, macro); tittle_ram_split is the macro with its periphery supply split by block, for the energy bench |
+| cells/levels/*.spice | the levels above (column, slice, bit, macro); tittle_ram_split is the macro with its periphery supply split by block, for the energy bench; tr_colslice is the drawn slice's schematic |
+| layout/ | tr_colslice.py (the drawn column slice), plot_colslice.py (its picture), CONVENTIONS.txt |
 | benches/*.sp | macro benches (generated from their cycle lists by benches/gen/macro_benches.py; `make decks` checks they are current) and the cell and SA benches |
 | benches/blocks/*.sp | block benches: row decoder, SA with Q driver, control with timer |
 | meas/ | SNM (largest square in the smaller lobe) and write margin, with pytest tests in tests/ |
-| signoff/ | tittle_ram.limits.toml (equal copy of the lock), tittle_ram.toml (cells, benches, own rows, faults), pending |
+| signoff/ | tittle_ram.limits.toml (equal copy of the lock), tittle_ram.toml (cells, benches, own rows, faults), colslice.toml (the drawn slice alone), pending |
 | tests/faults/ | planted faults (patches) that signoff applies to a copy |
 | doc/design_review.rst | the review findings and the run or row that shows each closed |
 | doc/failures.md | each design failure met, with its cause and fix |
