@@ -416,7 +416,8 @@ def build():
 # ---- the periphery blocks: write driver and sense amplifier (5.6 um wide, own frame) ----
 # Drawn with their own pen (mirror about the block's axis, contacted strips); placed at x = PX.
 
-PW = 5.6                # periphery block width
+SA_H, WD_H = 16.405, 7.39
+PW = 5.6                # block width
 XA = PW / 2             # axis of both blocks
 X_DL, X_DLB = 1.25, 4.35
 X_DOUT, X_DOUTB = 2.05, 3.55
@@ -434,7 +435,7 @@ SA_IN = (3.0, 0.4)      # XIN1 XIN2
 SA_LN = (3.0, 0.3)      # XLN1 XLN2
 SA_LP = (2.0, 0.15)     # XLP1 XLP2
 SA_RST = (0.6, 0.15)    # XRS1 XRS2 XRX1 XRX2
-SA_SRP_IN = (1.5, 0.2)  # XSP1 XRP1
+SA_SRP_IN = (1.5, 0.2)  # XSP1 XRP1: three fingers of SA_SRP_FB
 SA_SRP_FB = (0.5, 0.2)  # XSP2 XRP2
 SA_SRN = (1.0, 0.15)    # XSN1 XSN2 XRN1 XRN2
 
@@ -668,51 +669,78 @@ def draw_wdrv(layout, L):
 def draw_sa(layout, L):
     cell = layout.create_cell("tr_sa")
     p = Pen(cell, L)
-    X_EDGE = 0.215          # SAE, met1 up both edges
+    X_EDGE = 0.215          # VDD, met1 up both edges: joins the two VDD strips
 
-    # --- bottom: the SR latch's cross lines (met2), its NMOS ---
-    ya, yb_ = 0.23, 0.66     # DOUTB to the left gate, DOUT to the right gate
+    # --- bottom: n-tap and VDD ---
+    yvb = p.tap_row(0.45, PW - 0.45, 0.2, True)
+    p.strip_m2("VDD", yvb - 0.24, yvb + 0.24)
+    p.rail_vias([0.8, 1.6, 4.0, 4.8], yvb)
+
+    # --- SR latch PMOS, one strip: VDD [QB] Q [S] VDD [S] Q [S] VDD [S'] Q' [S'] ... [Q] VDD ---
+    wsp, lsp = SA_SRP_FB
+    assert SA_SRP_IN == (3 * wsp, lsp)
+    ysp = 0.9
+    half = [END, lsp, SEC, lsp, SEC, lsp, SEC, lsp]
+    items = half + [SEC] + half[::-1]
+    xs0 = XA - sum(items) / 2
+    ss, gs, cs = p.strip(xs0, ysp, wsp, items)
+    p.box("psdm", xs0 - IMP, ysp - IMP, 2 * XA - xs0 + IMP, ysp + wsp + IMP)
+    p.box("nwell", 0, 0, PW, ysp + wsp + NW)
+    for k in (0, 2, 4, 6, 8):
+        p.box("li", cs[k] - LIC / 2, yvb, cs[k] + LIC / 2, ysp + 0.2)
+    # S gates joined above the strip, contact on the bar
+    ysb = ysp + wsp + 0.13
+    ysg = ysp + wsp + 0.235 + LIC / 2
+    p.box("poly", gs[1][0], ysb, gs[3][1], ysg + 0.135, m=True)
+    xsg = cs[3]
+    p.pc(xsg, ysg, m=True, pad=False)
+    p.box("npc", xsg - 0.185, ysg - 0.185, 2 * XA - xsg + 0.185, ysg + 0.185)
+    p.mcon(xsg, ysg, m=True, horiz=True)
+
+    # --- SR latch NMOS: Q [QB] NS [S] VSS | VSS [S'] NR [Q] QB, gates on the PMOS columns ---
     w, l = SA_SRN
-    items = [END, l, SEC, l, 0.7, l, SEC, l, END]   # Q [QB] NS [S] VSS [S'] NR [Q] QB
-    x0 = XA - sum(items) / 2
-    ypc = 0.95
-    yn = ypc + LIC / 2 + 0.19
-    s, g, cx = p.strip(x0, yn, w, items)
-    p.box("nsdm", x0 - IMP, yn - IMP, 2 * XA - x0 + IMP, yn + w + IMP)
-    xq = (g[0][0] + g[0][1]) / 2                    # QB gate (left), Q gate (right, mirror)
-    p.pc(xq, ypc, m=True)
-    p.mcon(xq, ypc, m=True)
-    p.box("m1", xq - 0.115, ya, xq + 0.115, ypc)
-    p.box("m1", 2 * XA - xq - 0.115, yb_, 2 * XA - xq + 0.115, ypc)
-    p.via(xq, ya)
-    p.via(2 * XA - xq, yb_)
-    p.box("m2", xq - 0.16, ya - 0.13, X_DOUTB, ya + 0.13)
-    p.box("m2", X_DOUT, yb_ - 0.13, 2 * XA - xq + 0.16, yb_ + 0.13)
-    p.via2(X_DOUTB, ya)
-    p.via2(X_DOUT, yb_)
-    # Q end sections to DOUT / DOUTB
-    ym = yn + w / 2
-    p.mcon(cx[0], ym, m=True, horiz=True)
-    p.box("m1", cx[0] - 0.145, ym - 0.16, X_DOUT + 0.16, ym + 0.16, m=True)
-    p.m1_m3(X_DOUT, ym, m=True)
-    # SN / SP gates: contacts above the row
-    xs = (g[1][0] + g[1][1]) / 2
-    yspc = yn + w + 0.19 + LIC / 2
-    p.pc(xs, yspc, m=True)
-    p.mcon(xs, yspc, m=True)
-    x_sn = 2.52                                     # SN met1 (SP mirrored)
+    yn = ysg + LIC / 2 + 0.195
+    xn0 = gs[0][1] - l - END
+    sn, gn, cn = p.strip(xn0, yn, w, [END, l, SEC, l, END], m=True)
+    p.box("nsdm", xn0 - IMP, yn - IMP, 2 * XA - xn0 + IMP, yn + w + IMP)
+    for (a, b), (c_, d) in ((gs[0], gn[0]), (gs[1], gn[1])):
+        p.box("poly", min(a, c_), ysb, max(b, d), yn - 0.1, m=True)
+    # QB (left gate column), Q (right): contacts in the gap, cross lines on met2
+    xq = (gs[0][0] + gs[0][1]) / 2
+    xqv = 1.4
+    p.pc(xq, ysg, m=True)
+    p.box("li", xq, ysg - LIC / 2, xqv, ysg + LIC / 2, m=True)
+    p.mcon(xqv, ysg, m=True)
+    y_q = yn + w / 2
+    p.via(xqv, ysg)
+    p.box("m2", xqv - 0.16, ysg - 0.13, X_DOUTB, ysg + 0.13)
+    p.via2(X_DOUTB, ysg)
+    p.box("m1", 2 * XA - xqv - 0.115, ysg, 2 * XA - xqv + 0.115, y_q)
+    p.via(2 * XA - xqv, y_q)
+    p.box("m2", X_DOUT, y_q - 0.13, 2 * XA - xqv + 0.16, y_q + 0.13)
+    p.via2(X_DOUT, y_q)
+    # Q: PMOS sections and the NMOS end joined on met1, down to DOUT
+    ymp = ysp + wsp / 2
+    p.mcon(cs[1], ymp, m=True, horiz=True)
+    p.mcon(cs[3], ymp, m=True, horiz=True)
+    p.box("m1", cn[0] - 0.115, ymp - 0.16, cs[3] + 0.145, ymp + 0.16, m=True)
+    p.mcons(cn[0], yn + 0.1, yn + w - 0.1, m=True)
+    p.box("m1", cn[0] - 0.115, ymp, cn[0] + 0.115, yn + 0.3, m=True)
+    p.m1_m3(X_DOUT, ymp, m=True)
 
     # --- p-tap, VSS; SAE strip ---
-    yt = yspc + LIC / 2 + 0.235
+    yt = yn + w + 0.3
     yv = p.tap_row(0.45, PW - 0.45, yt, False, m1=False)
-    p.box("li", XA - LIC / 2, ym, XA + LIC / 2, yv)  # VSS middle section
+    p.box("li", cn[2] - LIC / 2, yn + w / 2, cn[2] + LIC / 2, yv, m=True)
     p.strip_m2("VSS", yv - 0.24, yv + 0.24)
     for x in (0.8, 1.5):
         p.mcon(x, yv, m=True, horiz=True)
         p.rail_vias([x, 2 * XA - x], yv)
+    # VSS between the S columns down to the SR latch
+    p.mcon(XA, yv)
+    p.box("m1", XA - 0.07, ysg, XA + 0.07, yv)
     ysae = yv + 0.24 + 0.14 + 0.15
     p.strip_m2("SAE", ysae - 0.15, ysae + 0.15)
-    p.rail_vias([X_EDGE, PW - X_EDGE], ysae)
 
     # --- tail: one finger under each outer end of the core, TAIL [SAE] VSS ---
     wt, lt = SA_TAIL
@@ -721,50 +749,53 @@ def draw_sa(layout, L):
     ytl = ytpc + LIC / 2 + 0.19
     st, gt, ct = p.strip(0.55, ytl, wt, [END, lt, END], m=True)
     p.box("nsdm", 0.55 - IMP, ytl - IMP, st[1][1] + IMP, ytl + wt + IMP, m=True)
-    xtp = 0.45
+    xtp, xtv_ = 0.45, 0.62
     p.box("poly", xtp - 0.165, ytpc - 0.165, gt[0][1], ytl - 0.13, m=True)
     p.pc(xtp, ytpc, m=True, pad=False)
-    p.box("li", X_EDGE - LIC / 2, ytpc - LIC / 2, xtp, ytpc + LIC / 2, m=True)
-    p.mcon(X_EDGE, ytpc, m=True)
+    p.box("li", xtp, ytpc - LIC / 2, xtv_, ytpc + LIC / 2, m=True)
+    p.mcon(xtv_, ytpc, m=True)
+    p.box("m1", xtv_ - 0.115, ysae, xtv_ + 0.115, ytpc, m=True)
+    p.via(xtv_, ysae, m=True)
     p.box("li", ct[1] - LIC / 2, yv, ct[1] + LIC / 2, ytl + wt / 2, m=True)  # VSS
 
     # --- core: TAIL [dummy] TAIL [IN] X [LN] S | S' [LN] X' [IN] TAIL [dummy] TAIL ---
     wc = SA_IN[0]
-    yc = 5.75
+    gap = 0.55
     items = [END, SA_IN[1], SEC, SA_IN[1], SEC, SA_LN[1], END]
-    xc0 = XA - 0.15 - sum(items)
+    xc0 = XA - gap / 2 - sum(items)
+    ylb = ytl + wt + 0.13 + 0.21 + 0.08 + LIC / 2    # TAIL li bar, dummy gate contacts
+    yc = ylb + LIC / 2 + 0.19
     sc, gc, cc = p.strip(xc0, yc, wc, items, m=True)
     p.box("nsdm", xc0 - IMP, yc - IMP, 2 * XA - xc0 + IMP, yc + wc + IMP)
-    # TAIL: li bar under the ends, dummy gates on it, met2 across
-    ylb = yc - 0.19 - LIC / 2
     p.box("li", cc[0] - LIC / 2, ylb - LIC / 2, cc[1] + LIC / 2, ylb + LIC / 2, m=True)
     for k in (0, 1):
         p.box("li", cc[k] - LIC / 2, ylb, cc[k] + LIC / 2, yc + 0.3, m=True)
     p.pc((gc[0][0] + gc[0][1]) / 2, ylb, m=True, li_v=False)
     p.box("li", ct[0] - LIC / 2, ytl + wt / 2, ct[0] + LIC / 2, ylb, m=True)
-    xtv = 1.2
+    xtv = cc[1] - 0.05
     p.mcon(xtv, ylb, m=True, horiz=True)
     p.via(xtv, ylb, m=True)
     p.box("m2", xtv - 0.16, ylb - 0.13, 2 * XA - xtv + 0.16, ylb + 0.13)
-    # X and S columns on met1
     ytop = yc + wc
     p.mcons(cc[2], yc + 0.2, ytop - 0.2, m=True)
     p.mcons(cc[3], yc + 0.2, ytop - 0.2, m=True)
+    x_sn = cc[3]
+    # S / S' from the SR latch gates up to the reset row
+    p.box("m1", x_sn - 0.115, ysg, x_sn + 0.115, ytop, m=True)
 
     # --- cross-coupled gates between the core and the LP row ---
     y_pr = ytop + 0.19 + LIC / 2          # pad of the right column (SN), DL/DLB gate contacts
     y_pl = y_pr + 0.34                    # pad of the left column (SP)
     ylp = y_pl + LIC / 2 + 0.235
-    xcol = (gc[2][0] + gc[2][1]) / 2      # LN gate centre
+    xcol = (gc[2][0] + gc[2][1]) / 2
     wl, ll = SA_LP
     p.box("poly", gc[2][0], ytop, gc[2][1], ylp - 0.13, m=True)
     p.pc(xcol, y_pl, horiz=True)
     p.pc(2 * XA - xcol, y_pr, horiz=True)
-    p.mcon(x_sn, y_pr)                    # SN to the right column
+    p.mcon(x_sn, y_pr)
     p.box("li", x_sn, y_pr - LIC / 2, 2 * XA - xcol, y_pr + LIC / 2)
-    p.mcon(2 * XA - x_sn, y_pl)            # SP to the left column
+    p.mcon(2 * XA - x_sn, y_pl)
     p.box("li", xcol, y_pl - LIC / 2, 2 * XA - x_sn, y_pl + LIC / 2)
-    # DL / DLB: input gate contacts, li out to the met3 line
     xin = (gc[1][0] + gc[1][1]) / 2 - 0.055
     p.box("poly", gc[1][0], ytop, gc[1][1], y_pr, m=True)
     p.pc(xin, y_pr, m=True, horiz=True)
@@ -779,85 +810,40 @@ def draw_sa(layout, L):
     slp, glp, clp = p.strip(xlp0, ylp, wl, [END, ll, END], m=True)
     p.box("psdm", xlp0 - IMP, ylp - IMP, 2 * XA - xlp0 + IMP, ylp + wl + IMP)
     p.mcons(clp[1], ylp + 0.2, ylp + wl - 0.2, m=True)
-    # X: met1 from the core up and over to the reset row
-    x_x = 1.66
-    yj = y_pl + 0.2
-    p.box("m1", x_x - 0.115, yj - 0.115, cc[2] + 0.115, yj + 0.115, m=True)
-    p.box("m1", cc[2] - 0.115, ytop - 0.3, cc[2] + 0.115, yj, m=True)
-    # S columns: met1 from the SR NMOS gate to the SR PMOS gate (drawn after the rows)
 
-    # --- reset row: X [RX] VDD [RS] S | ..., SAE bar below, contact out to the edge ---
+    # --- reset row: X [RX] VDD [RS] S | ..., SAE bar below all four gates ---
     wr, lr = SA_RST
     ybar = ylp + wl + 0.13 + 0.21
     yr = ybar + 0.27 + 0.21
     xr0 = cc[3] - GC - LIC / 2 - lr - SEC - lr - END
     sr, gr, cr = p.strip(xr0, yr, wr, [END, lr, SEC, lr, END], m=True, ext=(yr - ybar, 0.13))
     p.box("psdm", xr0 - IMP, yr - IMP, 2 * XA - xr0 + IMP, yr + wr + IMP)
-    xrp = 1.55
-    p.box("poly", xrp - 0.165, ybar, gr[1][1], ybar + 0.27, m=True)
-    p.pc(xrp, ybar + 0.135, m=True, horiz=True, pad=False)
-    p.box("li", X_EDGE, ybar + 0.135 - LIC / 2, xrp, ybar + 0.135 + LIC / 2, m=True)
-    p.mcon(X_EDGE, ybar + 0.135, m=True)
-    p.box("m1", X_EDGE - 0.115, ysae, X_EDGE + 0.115, ybar + 0.135, m=True)
+    p.box("poly", gr[0][0], ybar, 2 * XA - gr[0][0], ybar + 0.27)
+    ysr = ybar + 0.135
+    p.pc(XA, ysr, li_v=True, pad=False)
+    p.mcon(XA, ysr)
+    # SAE up the axis, between S and S'
+    p.via(XA, ysae)
+    p.box("m1", XA - 0.115, ysae, XA + 0.115, ysr)
+    p.box("m1", x_sn - 0.115, ytop, x_sn + 0.115, yr + wr / 2, m=True)
+    p.mcon(cr[2], yr + wr / 2, m=True)
+    # X: met1 from the core up and over to the reset row
+    x_x = cr[0]
+    yj = y_pl + 0.2
+    p.box("m1", x_x - 0.115, yj - 0.115, cc[2] + 0.115, yj + 0.115, m=True)
+    p.box("m1", cc[2] - 0.115, ytop - 0.3, cc[2] + 0.115, yj, m=True)
     p.box("m1", x_x - 0.115, yj, x_x + 0.115, yr + wr / 2, m=True)
     p.mcon(cr[0], yr + wr / 2, m=True)
-    p.mcon(cr[2], yr + wr / 2, m=True)
-
-    # --- SR latch PMOS: VDD [QB] Q [S] VDD [S] Q [S] VDD [S'] Q' ... , one strip ---
-    wsp, lsp = SA_SRP_FB
-    yspb = yr + wr + 0.13 + 0.21
-    ysp = yspb + 0.27 + 0.235 + 0.05
-    half = [END, lsp, SEC, lsp, SEC, lsp, SEC, lsp]
-    items = half + [SEC] + half[::-1]
-    xs0 = XA - sum(items) / 2
-    ss, gs, cs = p.strip(xs0, ysp, wsp, items)
-    p.box("psdm", xs0 - IMP, ysp - IMP, 2 * XA - xs0 + IMP, ysp + wsp + IMP)
-    # S gates joined below, contact on the inner gate
-    p.box("poly", gs[1][0], yspb, gs[3][1], yspb + 0.27, m=True)
-    for k in (1, 2, 3):
-        p.box("poly", gs[k][0], yspb + 0.27, gs[k][1], ysp, m=True)
-    xsg = cs[3]
-    ysg = yspb + 0.135
-    p.pc(xsg, ysg, m=True, pad=False)
-    p.box("npc", xsg - 0.185, ysg - 0.185, 2 * XA - xsg + 0.185, ysg + 0.185)
-    p.mcon(xsg, ysg, m=True, horiz=True)
-    p.box("m1", x_sn - 0.115, yspc, x_sn + 0.115, ysg + 0.115, m=True)
-    p.box("m1", xsg, ysg - 0.115, x_sn + 0.115, ysg + 0.115, m=True)
-    p.box("m1", xs - 0.115, yspc - 0.145, x_sn + 0.115, yspc + 0.145, m=True)
-    # QB gate (left) and Q gate (right): contacts below, cross lines on met2
-    xqg = (gs[0][0] + gs[0][1]) / 2
-    p.box("poly", gs[0][0], ysg - 0.165, gs[0][1], ysp, m=True)
-    p.pc(xqg, ysg, m=True)
-    p.mcon(xqg, ysg, m=True)
-    y_b2 = ysg - 0.5
-    p.via(xqg, ysg)
-    p.box("m2", xqg - 0.16, ysg - 0.13, X_DOUTB, ysg + 0.13)
-    p.via2(X_DOUTB, ysg)
-    p.box("m1", 2 * XA - xqg - 0.115, y_b2, 2 * XA - xqg + 0.115, ysg, m=False)
-    p.via(2 * XA - xqg, y_b2)
-    p.box("m2", X_DOUT, y_b2 - 0.13, 2 * XA - xqg + 0.16, y_b2 + 0.13)
-    p.via2(X_DOUT, y_b2)
-    # Q sections to DOUT
-    ymp = ysp + wsp / 2
-    p.mcon(cs[1], ymp, m=True, horiz=True)
-    p.mcon(cs[3], ymp, m=True, horiz=True)
-    p.box("m1", cs[1] - 0.145, ymp - 0.16, cs[3] + 0.145, ymp + 0.16, m=True)
-    p.m1_m3(X_DOUT, ymp, m=True)
-    # VDD on li: LP and reset sections up to the SR PMOS's VDD section
-    x_vs = cs[2]
-    p.box("li", clp[0] - LIC / 2, ylp + 0.2, clp[0] + LIC / 2, yr + 0.3, m=True)
-    yjv = yr + wr + 0.12
-    p.box("li", cr[1] - LIC / 2, yr + 0.3, cr[1] + LIC / 2, yjv, m=True)
-    p.box("li", x_vs - LIC / 2, yjv - LIC / 2, cr[1] + LIC / 2, yjv + LIC / 2, m=True)
-    p.box("li", x_vs - LIC / 2, yjv, x_vs + LIC / 2, ysp + 0.2, m=True)
 
     # --- n-tap, VDD ---
-    ytn = ysp + wsp + 0.3
+    ytn = yr + wr + 0.3
     yvd = p.tap_row(0.45, PW - 0.45, ytn, True)
-    p.strip_m2("VDD", yvd - 0.24, yvd + 0.24)
+    p.strip_m2("VDD", yvd - 0.24, yvd + 0.24, label=False)
     p.rail_vias([0.8, 1.6, 4.0, 4.8], yvd)
-    for k in (0, 2, 4, 6, 8):
-        p.box("li", cs[k] - LIC / 2, ysp + 0.2, cs[k] + LIC / 2, yvd)
+    p.box("li", clp[0] - LIC / 2, ylp + 0.2, clp[0] + LIC / 2, yvd, m=True)
+    for y in (yvb, yvd):
+        p.box("m1", X_EDGE - 0.115, y - 0.145, 0.6, y + 0.145, m=True)
+    p.box("m1", X_EDGE - 0.115, yvb, X_EDGE + 0.115, yvd, m=True)
 
     # --- DL/DLB precharge and equalize: VDD [PPL] DL [PEQ] DLB [PPR] VDD ---
     wpp, lpp = SA_PRE
@@ -885,8 +871,9 @@ def draw_sa(layout, L):
     top = ypre + 0.15
     p.line_m3("DL", X_DL, 0, top)
     p.line_m3("DLB", X_DLB, 0, top)
-    p.line_m3("DOUT", X_DOUT, 0, ymp + 0.165)
-    p.line_m3("DOUTB", X_DOUTB, 0, ymp + 0.165)
+    p.line_m3("DOUT", X_DOUT, 0, y_q + 0.165)
+    p.line_m3("DOUTB", X_DOUTB, 0, y_q + 0.165)
+    p.sq("m3", X_DOUT, (ymp + y_q) / 2, 0.33, y_q - ymp + 0.33, m=True)  # between its vias
     return cell
 
 

@@ -66,10 +66,10 @@ doc/tr_colslice.png (`make plot`).
 | figure | value | run |
 |---|---|---|
 | bit cell | 5.84 x 1.40 um = 8.18 um2 (estimate in tr_cell.spice: about 9 um2) | drawn pitch |
-| slice | 5.84 x 60.2 um = 351.7 um2 (cells and taps 25.3 um, SA 17.3, write driver 7.4) | colslice, tr_colslice.area_um2 |
+| slice | 5.84 x 59.3 um = 346.4 um2 (cells and taps 25.3 um, SA 16.4, write driver 7.4) | colslice, tr_colslice.area_um2 |
 | read errors, write 1 and 0 then read | 0 | colslice bench, tt, ss_hot, ff_hot |
-| DL - DLB at SAE | least 1168 mV (limit 100) | colslice bench, ss_hot |
-| wiring of the slice | BL 6.2 fF, DL 7.7 fF, PRE_B 11.7 fF, WL 1.7 fF | Magic extraction ("c") |
+| DL - DLB at SAE | least 1188 mV (limit 100; 1823 at tt) | colslice bench, ss_hot |
+| wiring of the slice | 114 fF in all: BL 6.2 fF, DL 7.3, PRE_B 10.8, SAE 5.2, a WL 1.7 | Magic extraction ("c") |
 
 In the macro the even columns are simulated from this extraction. Their inner nets are named
 as in a flat extraction: a cell's nodes are `v(xram.xs.xb0.xev.xc0_q)` and `..._qb` (xcN for
