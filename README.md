@@ -71,8 +71,11 @@ doc/tr_colslice.png (`make plot`).
 | DL - DLB at SAE | least 1188 mV (limit 100; 1823 at tt) | colslice bench, ss_hot |
 | wiring of the slice | 114 fF in all: BL 6.2 fF, DL 7.3, PRE_B 10.8, SAE 5.2, a WL 1.7 | Magic extraction ("c") |
 
-In the macro the even columns are simulated from this extraction. Their inner nets are named
-as in a flat extraction: a cell's nodes are `v(xram.xs.xb0.xev.xc0_q)` and `..._qb` (xcN for
+In the macro the even columns are simulated from this extraction: read_energy at tt (`signoff
+sim`, its `.ic` lines renamed as below) reads with zero errors and gives 8.06 pJ against 7.10 on
+the schematic in the CI run above (columns 2.88 against 2.48 pJ, control 2.23 against 1.86: the slice's own wiring,
+with the macro's estimated global lines still on top). The even columns' inner nets are
+named as in a flat extraction: a cell's nodes are `v(xram.xs.xb0.xev.xc0_q)` and `..._qb` (xcN for
 row N), DL and DLB are the bit's `v(xram.xs.xb0.dl)` and `v(xram.xs.xb0.dlb)`.
 
 ## The two commands
