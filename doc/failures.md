@@ -93,3 +93,7 @@ Each failure met while designing, with its cause and its fix, block by block.
 - **A half mcon at the array's end lacked met1 (met1.4).** Cause: the bitlines' met1 stopped at
   the last cell's edge while its shared contact hangs half outside. Fix: the tap rows carry BL,
   BLB, VDDA and both VSS lines through.
+- **The slice bench read right with the SA's DLB input cut from the column.** Cause: the cut
+  piece stays precharged at VDD while PRE_B's rise lifts the connected DL about 0.1 V above VDD,
+  so a stored 1 still wins; a cut SA VDD rail likewise charges through the SA's DL precharge
+  PMOS. Fix: none in the bench; LVS catches both (tried), and the planted fault is an LVS one.
