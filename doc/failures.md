@@ -97,3 +97,16 @@ Each failure met while designing, with its cause and its fix, block by block.
   piece stays precharged at VDD while PRE_B's rise lifts the connected DL about 0.1 V above VDD,
   so a stored 1 still wins; a cut SA VDD rail likewise charges through the SA's DL precharge
   PMOS. Fix: none in the bench; LVS catches both (tried), and the planted fault is an LVS one.
+- **tr_sa's DL and DLB each lacked an input-pair gate in LVS.** Cause: the input gates ended 0.13 um
+  above the diffusion and their contact pads sat 0.01 um higher, unjoined. Fix: the gates are drawn
+  up into their pads.
+- **The first tr_sa layout missed the Q driver budget once extracted: t_q 0.352 ns (limit 0.35),
+  decision 0.66 ns against 0.45 ns on the schematic** (sa_dout, ss_hot, no mismatch). Cause: the SR
+  latch was split, its PMOS above the reset row and its NMOS 12 um below, so DOUT and DOUTB ran
+  14 um on met3 (4.9 fF, 1.24 fF of it to DL); SN and SP ran 11 um on met1 0.33 um apart (1.57 fF
+  between them, doubled by the regeneration). Fix: the SR latch's PMOS and NMOS side by side at the
+  bottom, DOUT and DOUTB 2.7 um long (2.6 fF); the core's middle gap widened to 0.55 um, with SAE
+  running up the axis between SN and SP (SN-SP 0.66 fF). Now t_q 0.306 ns, decision 0.576 ns.
+- **Diffusion contacts centred in an end section sat 0.05 um from the gate** (licon.11: 0.055).
+  Cause: an end section is 0.27 um wide, an inner one 0.28. Fix: an end contact is placed 0.055 um
+  from its gate.
