@@ -1,5 +1,5 @@
 * sa_offset: input-referred offset of the slice's SA on its real data-line load (one sample a run)
-* A 12-step bisection on vd = DL - DLB around VDD - 0.1 V; each step sets DL and DLB through
+* A 10-step bisection (0.2 mV) on vd = DL - DLB around VDD - 0.1 V; each step sets DL and DLB through
 * switches that open 0.1 ns before SAE, so the lines float on the slice and the odd column's
 * leg as in a read, and takes the decision from SP - SN at the end (SN falls when DL wins).
 * The search runs twice, the SR latch holding a 1, then a 0. Prints sa_offset_mv (the DL - DLB
@@ -45,13 +45,13 @@ foreach held 1 -1
   let lo = -0.1
   let hi = 0.1
   let k = 0
-  while k < 12
+  while k < 10
     let mid = (lo + hi) / 2
     let vp = vcm + mid / 2
     let vn = vcm - mid / 2
     alter vdl dc = $&vp
     alter vdlb dc = $&vn
-    tran 5p 1.6n
+    tran 10p 1.6n
     let dec = v(xev.xsa_sp)[length(v(xev.xsa_sp)) - 1] - v(xev.xsa_sn)[length(v(xev.xsa_sn)) - 1]
     if dec > 0
       set one = 1

@@ -503,9 +503,10 @@ def read_energy():
     words = [checker(w) for w in range(32)]
     words[0], words[31] = 0x55, 0xAA
     cyc = [Cycle("I")] + [Cycle("R", 0 if k % 2 == 0 else 31) for k in range(10)]
-    # after the window: word 0 twice, a toggling read and a repeating one (R1), so that a dead
-    # data line shows whether its SA holds Q or flips it
-    cyc += [Cycle("R", 0), Cycle("R", 0)]
+    # after the window, even words only (R1): word 0 toggling, word 0 repeating, then 0xFF and
+    # 0x00 (words 30, 28), so that a dead even data line shows whether its SA holds Q, flips it
+    # or settles to a fixed level
+    cyc += [Cycle("R", w) for w in (0, 0, 30, 28)]
     reads = [(k, words[c.w]) for k, c in enumerate(cyc) if c.op == "R"]
     ta, tb = edge_time(3) - 1.0, edge_time(11) - 1.0
     win = f"from={ta:.3f}n to={tb:.3f}n"
