@@ -239,26 +239,34 @@ def q_checks(reads_by_pattern, name):
     return lines
 
 
-def control(tstop_ns, saves, body, step="0.2n"):
+# Bit-error decks (array_rw, half_select, wake) loosen the step control: trtol 14 (7 by default)
+# and device bypass cut read_energy's run at tt from 224 to 156 s and moved its figure by 0.7 %
+# (8.075 to 8.129 pJ, every share within 1.7 %); a read's data does not move with that. Decks
+# whose figures are times, differentials or energy keep the defaults.
+LOOSE = ".options klu trtol=14 bypass=1"
+
+
+def control(tstop_ns, saves, body, step="0.2n", options=".options klu"):
     """The analysis. It starts from the .ic state with no operating point (uic): the operating
     point of the whole macro needs dynamic gmin stepping (about 100 s) and would leave its
     latches where it pleases anyway; the dummy edge first settles every flop. KLU halves the
     transient's time against the default solver, with the same waveforms (DR10). rusage puts
     the run's time and peak memory in its log, for CI's cost table."""
-    return (".options klu\n.control\n"
+    return (options + "\n.control\n"
             f"save {' '.join(saves)}\n"
             f"tran {step} {tstop_ns:.1f}n uic\n"
             "let pat = v(pat)[0]\n"
             + "\n".join(body) + "\nrusage all\n.endc\n.end\n")
 
 
-def deck(title, about, seqs, strict, words, body_lines, saves, split=False, step="0.2n"):
+def deck(title, about, seqs, strict, words, body_lines, saves, split=False, step="0.2n",
+         options=".options klu"):
     sup, inst, note, top = supplies(split)
     cyc = seqs[sorted(seqs)[0]]
     text = HEADER.format(title=title, about=about, supplies=sup, split_note=note)
     text += inst + "\n"
     text += stimulus(seqs, strict) + "\n" + initial_state(words, top) + "\n"
-    text += control(tstop(cyc), ["v(vdd)", "v(pat)"] + saves, body_lines, step)
+    text += control(tstop(cyc), ["v(vdd)", "v(pat)"] + saves, body_lines, step, options)
     return text
 
 
@@ -290,7 +298,7 @@ def array_rw():
              "* with writes and reads of opposite data on one column back to back (DR4). Every input\n"
              "* is valid only from 0.5 ns before to 0.5 ns after its CLK edge (setup and hold budget).")
     return deck("tittle-ram array_rw", about, seqs, True, words, body,
-                [f"v(q{b})" for b in range(8)])
+                [f"v(q{b})" for b in range(8)], options=LOOSE)
 
 
 # ---------------------------------------------------------------- shared measures
@@ -429,7 +437,8 @@ def half_select():
     about = ("* half_select: cells that flip while one row is written and read: the odd word first, so\n"
              "* half-selected cells see writes of the other column and 16 reads. flips is the larger of\n"
              "* the Q bits wrong over every read and the cells (of all 256) not in the checkerboard at the end.")
-    return deck("tittle-ram half_select", about, {0: cyc}, False, {0: words}, body, saves)
+    return deck("tittle-ram half_select", about, {0: cyc}, False, {0: words}, body, saves,
+                options=LOOSE)
 
 
 # ---------------------------------------------------------------- wake
@@ -454,7 +463,7 @@ def wake():
     about = ("* wake: zero bit errors after 100 ns of SLEEP with the access edge t_wake after SLEEP\n"
              "* falls, including a write that SLEEP followed by 0.5 ns (DR3; second review case 1).")
     return deck("tittle-ram wake", about, {0: cyc}, False, {0: words}, body,
-                [f"v(q{b})" for b in range(8)])
+                [f"v(q{b})" for b in range(8)], options=LOOSE)
 
 
 # ---------------------------------------------------------------- standby
