@@ -7,7 +7,7 @@ CORNER  ?= tt
 DECKS   := benches/array_rw.sp benches/read_timing.sp benches/read_mc.sp benches/half_select.sp \
            benches/wake.sp benches/standby.sp benches/read_energy.sp
 
-.PHONY: all main test pytest signoff colslice layout plot sim decks setup clean
+.PHONY: all main test pytest signoff colslice layout plot sim decks crossings cost setup clean
 
 # the main job: the whole array, checkerboard and inverse, both settings, at typical
 all: main
@@ -43,6 +43,14 @@ sim: setup layout
 decks:
 	$(PYTHON) benches/gen/macro_benches.py
 	git diff --exit-code -- $(DECKS)
+
+# each block's shortest bench at the crossings of the ranges (outside CI; doc/design_review.rst)
+crossings: setup layout
+	bash tools/crossings.sh | tee build/crossings.txt
+
+# core-minutes and peak memory of each bench of the last whole sign-off
+cost:
+	$(PYTHON) tools/cost_table.py build/signoff/tittle_ram
 
 # installs what the targets use on a fresh machine of this kind
 setup:

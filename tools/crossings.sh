@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Each block's shortest bench at the crossings of the ranges that no corner covers (outside CI):
-# `make crossings`. Writes build/crossings/NAME.log and prints one line per row: crossing,
+# `make crossings`, or `tools/crossings.sh BENCH ...` for some. Writes build/crossings/NAME.log and prints one line per row: crossing,
 # bench, the row's verdict as signoff gives it.
 set -uo pipefail
 cd "$(dirname "$0")/.."
@@ -28,6 +28,7 @@ benches=(
 status=0
 for b in "${benches[@]}"; do
   IFS='|' read -r cfg bench <<<"$b"
+  if [ $# -gt 0 ] && [[ " $* " != *" $bench "* ]]; then continue; fi
   for c in "${crossings[@]}"; do
     IFS='|' read -r name corner at <<<"$c"
     log="$out/${bench}_${name}.log"

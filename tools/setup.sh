@@ -13,3 +13,6 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 # Python packages of the measurement code and its tests
 python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install --quiet numpy pytest
+# klayout.db for the layout script: the machine's Python with KLayout, else the PyPI package
+kpy="${PYTHON_EXE:-python3}"
+"$kpy" -c 'import klayout.db' 2>/dev/null || "$kpy" -m pip install --quiet klayout
