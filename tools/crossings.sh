@@ -32,9 +32,21 @@ for b in "${benches[@]}"; do
   for c in "${crossings[@]}"; do
     IFS='|' read -r name corner at <<<"$c"
     log="$out/${bench}_${name}.log"
-    # shellcheck disable=SC2086
-    signoff sim "$cfg" "$bench" --corner "$corner" $at --samples 0 >"$log" 2>&1 || status=1
-    grep -E '^row ' "$log" | sed "s/^/$name $bench: /" || { echo "$name $bench: no row printed"; status=1; }
+    # only the settings that the deck uses (signoff refuses the others)
+    deck=$(ls "benches/$bench.sp" "benches/blocks/$bench.sp" 2>/dev/null | head -n 1)
+    args=()
+    for a in $at; do
+      [ "$a" = "--at" ] && continue
+      case "${a%%=*}" in
+        vdda|speed) grep -q "{${a%%=*}" "$deck" || continue ;;
+      esac
+      args+=(--at "$a")
+    done
+    signoff sim "$cfg" "$bench" --corner "$corner" "${args[@]}" --samples 0 >"$log" 2>&1 || status=1
+    # its rows, or its figures where every row needs mismatch samples
+    if ! grep -E '^row ' "$log" | sed "s/^/$name $bench: /"; then
+      grep -E "^$bench " "$log" | head -n 1 | sed "s/^/$name /" | grep . || { echo "$name $bench: nothing printed"; status=1; }
+    fi
   done
 done
 exit $status
