@@ -115,8 +115,8 @@ XSLB slpb SLPI VDD VSS tr_ctrl_inv wn=0.84 wp=1.4 $ to the timer and back into t
 XCG  CLK slpb CKB VDD VSS tr_ctrl_nand2 wn=4 wp=3 lp=0.15
 XCK  CKB CK VDD VSS tr_ctrl_inv wn=3 wp=5.4
 * ---- flops ----
-XFA0 A0 CK CKB SEL SELB VDD VSS tr_ctrl_dff wo=2 $ SEL/SELB: 30 fF each (8 mux legs + wire)
-XFA1 A1 CK CKB RA0 RAB0 VDD VSS tr_ctrl_dff wo=1.26 wi=1.68 $ RA/RAB: 10 fF each (predecoder + replica)
+XFA0 A0 CK CKB SEL SELB VDD VSS tr_ctrl_dff wo=2 $ SEL/SELB: ~72 fF each (8 mux legs + wire)
+XFA1 A1 CK CKB RA0 RAB0 VDD VSS tr_ctrl_dff wo=1.26 wi=1.68 $ RA/RAB: ~18 fF each (two predecoder NAND2 + wire)
 XFA2 A2 CK CKB RA1 RAB1 VDD VSS tr_ctrl_dff wo=1.26 wi=1.68
 XFA3 A3 CK CKB RA2 RAB2 VDD VSS tr_ctrl_dff wo=1.26 wi=1.68
 XFA4 A4 CK CKB RA3 RAB3 VDD VSS tr_ctrl_dff wo=1.26 wi=1.68
@@ -135,10 +135,10 @@ XFCE CE CK CKB DONE rb gon mbgo VDD VSS tr_ctrl_dffr
 XG1  gon g1 VDD VSS tr_ctrl_inv wn=0.42 wp=0.7 $ weak on purpose: GO trails the last RA edge
 XG2  g1 g2 VDD VSS tr_ctrl_inv wn=1.26 wp=2.1
 XG3  g2 GO VDD VSS tr_ctrl_inv wn=1.26 wp=2.1 $ timer, DECRDY replica (~15 fF)
-* ---- PRE_B: 110 fF, edges <= 0.15 ns at ss_hot; three stages from gon, as GO ----
+* ---- PRE_B: 134 fF, edges <= 0.15 ns at ss_hot; three stages from gon, as GO ----
 XPB0 gon pb0 VDD VSS tr_ctrl_inv wn=1.68 wp=3.4
 XPB1 pb0 pb1 VDD VSS tr_ctrl_inv wn=10 wp=5.4 $ a fast fall into the 20 um PMOS gate (~40 fF), slow NMOS at sf_cold
-XPB2 pb1 PRE_B VDD VSS tr_ctrl_inv wn=6 wp=20 $ PRE_B = 0 in standby: L = 0.2 leaks ~23 nA at ff_hot
+XPB2 pb1 PRE_B VDD VSS tr_ctrl_inv wn=6 wp=23 $ 134 fF measured in the macro (20 um gave 0.152 ns at ss_hot); PRE_B = 0 in standby: L = 0.2 leaks ~26 nA at ff_hot
 * ---- WEN = WR.WLEN: 40 fF ----
 XWE1 WR WLEN wenb VDD VSS tr_ctrl_nand2 wn=0.84 wp=0.84
 XWE2 wenb WEN VDD VSS tr_ctrl_inv wn=2 wp=3.4

@@ -17,17 +17,22 @@
 *
 * Timing (tt, block bench ctrl_timer): tap1 = GO + one N half (6 units, ~0.2 ns);
 * WLS = WLEN = tap1.DECRDY; from WLS: pair A (12+12 units) -> T_F, SAE FAST
-* 0.41 ns after WLEN (0.30 ff_hot, 0.60 ss_hot); pair B (1+1) -> T_S, SAE SAFE
-* 1.55 ns (1.33 to 1.92 over the corners); pair C (3+3) -> T_W, end of a write
-* pulse ~2.0 ns. Pair A is short because the cell gives far more than the
-* 100 mV that FAST needs (0.9 V at SAE at ss_hot): a longer one only burns
-* bitline energy (DR8); most of what is left is the static gates around it.
-* WLEN = tap1.DECRDY./kill, kill = the selected
-* SAE tap in a read (WLEN falls with SAE), T_W in a write. SAE = the selected
-* tap, enabled by SPEED./WR.GO (no SAE in a write). DONE = kill + pair D (2+2)
-* (~0.85 ns), cleared by GO. GO falling clears SAE and DONE within 0.7 ns (the
-* enables and DONE carry GO) and WLEN at once (tap1).
-*
+* ~0.4 ns after WLEN; pair B (1+1) -> T_S, SAE SAFE ~1.55 ns; pair C (3+3) ->
+* T_W, end of a write pulse ~2.0 ns. Pairs B and C start from T_F only when the
+* access is not a FAST read, so a FAST read runs pair A and pair D alone.
+* WLEN = tap1.DECRDY./kill. kill in a FAST read is WLS behind two inverters:
+* a wordline pulse of a few gate delays (~0.28 ns at the WL at tt), which
+* tracks the decoder and the cell over the corners as the reference-timed
+* chain does not; in a SAFE read kill = T_S (the wordline stays on until SAE,
+* trading access time for margin), in a write T_W. SAE = the selected tap,
+* enabled by SPEED./WR.GO (no SAE in a write). DONE = (SAE + WR.T_W) + pair D
+* (2+2) (~0.8 ns after SAE), cleared by GO. GO falling clears SAE and DONE
+* within 0.7 ns (the enables and DONE carry GO) and WLEN at once (tap1).
+* A shorter FAST pulse is not to be had: two inverters less left WLEN a runt
+* of 1.2 V that never raised a wordline (the decoder's six stages filter it),
+* and the cell's ~100 uA discharges a bitline at ~5 V/ns, so even this pulse
+* swings the unselected columns fully.
+
 * SLEEP = 1 (DR2): NB's diode is opened (gate cut from drain and pulled to
 * VSS), so no current flows into IBIAS; the 5 uA leg is then off and cut by a
 * series switch; PB goes to VDD through a PMOS of L = 0.3 um. GO is held low by
@@ -62,13 +67,15 @@ XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} 
 
 * N half: IN rising is timed. Node a falls through the switch and the starving
 * NMOS below it (gate NB; mu units of 0.5/0.5 as the diode, 5 uA each). The
+* switch grows with mu (0.07 um a unit, 0.42 at least), so that it drops no
+* more than ~0.1 V at mu x 5 uA and the starvers stay saturated. The
 * starver's source sits on VSS, so switching kicks NB only through its small
 * gate-drain overlap (a starver at the output would kick NB through Cgs each
 * time its source drops). The reset PMOS (on when idle, so L = 0.15) restores
 * a at once. The static inverter is the whole load of a. Idle: IN = 0, a = 1.
 .subckt tr_timer_nhalf IN OUT NB VDD VSS mu=2 wni=0.42 wpi=0.42
 XPR  a  IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNS  a  IN x   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNS  a  IN x   VSS sky130_fd_pr__nfet_01v8 w={max(0.42,0.07*mu)} l=0.15 ad={0.29*max(0.42,0.07*mu)} as={0.29*max(0.42,0.07*mu)} pd={2*(max(0.42,0.07*mu)+0.29)} ps={2*(max(0.42,0.07*mu)+0.29)}
 XNST x  NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m={mu} ad=0.0725 as=0.0725 pd=0.79 ps=0.79 $ fingers share diffusions
 XI a OUT VDD VSS tr_timer_inv wn={wni} wp={wpi} lp=0.2
 .ends tr_timer_nhalf
@@ -76,9 +83,12 @@ XI a OUT VDD VSS tr_timer_inv wn={wni} wp={wpi} lp=0.2
 * P half: IN falling is timed. Node a rises through the switch and the starving
 * PMOS above it (gate PB; mu units of 0.84/0.3 as the PMOS diode, 5 uA each),
 * source on VDD; the reset NMOS restores a at once. Idle: IN = 1, a = 0.
+* The switch is 0.42/0.15 a unit: one 0.84/0.3 switch under 12 units dropped
+* most of VDD - Vm, pushed the starvers into triode and let the tap follow the
+* PMOS corner (sf_cold) instead of the mirror.
 .subckt tr_timer_phalf IN OUT PB VDD VSS mu=2
 XPST y  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 m={mu} ad=0.12 as=0.12 pd=1.13 ps=1.13 $ fingers share diffusions
-XPS  a  IN y   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPS  a  IN y   VDD sky130_fd_pr__pfet_01v8 w={0.42*mu} l=0.15 ad={0.29*0.42*mu} as={0.29*0.42*mu} pd={2*(0.42*mu+0.29)} ps={2*(0.42*mu+0.29)}
 XNR  a  IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI a OUT VDD VSS tr_timer_inv wn=0.42 wp=0.42 lp=0.15
 .ends tr_timer_phalf
@@ -103,6 +113,16 @@ XPA2 pm A2 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*w
 XPB1 Y B1 pm VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XPB2 Y B2 pm VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends tr_timer_aoi22
+
+* AOI21: Y = not(A1.A2 + B), output idle high (PMOS L = 0.15); minimum devices.
+.subckt tr_timer_aoi21 A1 A2 B Y VDD VSS wn=0.42 wp=0.84
+XNA1 Y A1 na VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNA2 na A2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB  Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XPA1 pm A1 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPA2 pm A2 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB  Y B pm VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends tr_timer_aoi21
 
 * AOI222: Y = not(A1.A2 + B1.B2 + C1.C2), output idle high (PMOS L = 0.15).
 .subckt tr_timer_aoi222 A1 A2 B1 B2 C1 C2 Y VDD VSS wn=0.84 wp=1.68
@@ -146,19 +166,24 @@ XENSI ensb ens VDD VSS tr_timer_inv wn=0.84 wp=1.68
 XT1  GO t1 NB VDD VSS tr_timer_nhalf mu=6 wni=0.42 wpi=1.12 $ drives the WLS and WLEN gates
 * ---- WLS (chain start) and WLEN: the same gate depth from tap1 and DECRDY ----
 XWS  t1 DECRDY wlsb VDD VSS tr_timer_nand2
-XWSI wlsb wls VDD VSS tr_timer_inv wn=0.42 wp=0.56 lp=0.2
-XWL  t1 DECRDY kb wlenb VDD VSS tr_timer_nand3 wn=3 wp=4 lp=0.15 $ idle high: L = 0.15
-XWLI wlenb WLEN VDD VSS tr_timer_inv wn=3 wp=6.7 lp=0.2 $ ~80 fF of NAND3 gates in the decoder and 18 fF of wire
+XWSI wlsb wls VDD VSS tr_timer_inv wn=0.84 wp=1.68 lp=0.2 $ a sharp edge: it starts the FAST wordline pulse
+XWL  t1 DECRDY kb wlenb VDD VSS tr_timer_nand3 wn=1.5 wp=2 lp=0.15 $ idle high: L = 0.15
+XWLI wlenb WLEN VDD VSS tr_timer_inv wn=2 wp=4.5 lp=0.2 $ WLEN: four gating NAND2 in the decoder and wire, 51..64 fF
 * ---- chain ----
-XPA wls tf NB PB VDD VSS tr_timer_pair mn=12 mp=12 $ T_F: short; the cell gives far more than FAST needs (DR8 energy)
-XPB tf  ts NB PB VDD VSS tr_timer_pair mn=1 mp=1 $ T_S: SAFE ~1.55 ns after WLEN at tt
+XPA wls tf NB PB VDD VSS tr_timer_pair mn=12 mp=12 $ T_F: SAE FAST, as the FAST wordline falls
+XBG  tf enfb tfgb VDD VSS tr_timer_nand2 lp=0.15 $ no SAFE or write pairs in a FAST read
+XBGI tfgb tfg VDD VSS tr_timer_inv lp=0.2
+XPB tfg ts NB PB VDD VSS tr_timer_pair mn=1 mp=1 $ T_S: SAFE ~1.55 ns after WLEN at tt
 XPC ts  tw NB PB VDD VSS tr_timer_pair mn=3 mp=3 $ T_W
 * ---- SAE (read only) and the end of the WLEN pulse ----
-XSA  enf tf ens ts saeb VDD VSS tr_timer_aoi22 wn=3 wp=2.5
-XSAI saeb SAE VDD VSS tr_timer_inv wn=3 wp=7.4 lp=0.2 $ 8 sense amplifiers, 50 fF
-XKL  enf tf ens ts WR tw kb VDD VSS tr_timer_aoi222 wn=2 wp=2
-XKLI kb end VDD VSS tr_timer_inv lp=0.2
-* ---- DONE: END + pair D, cleared by GO ----
+XSA  enf tf ens ts saeb VDD VSS tr_timer_aoi22 wn=2 wp=2
+XSAI saeb SAE VDD VSS tr_timer_inv wn=2.5 wp=6.4 lp=0.2 $ 8 sense amplifiers and wire, ~73 fF (charge per rise in the macro)
+XKD1 wls kd1 VDD VSS tr_timer_inv wn=0.42 wp=0.84 lp=0.15 $ FAST wordline pulse: two gate delays
+XKD2 kd1 wlsd VDD VSS tr_timer_inv wn=0.42 wp=0.84 lp=0.2
+XKL  enf wlsd ens ts WR tw kb VDD VSS tr_timer_aoi222 wn=2 wp=2 $ kill: FAST pulse, SAFE T_S, write T_W
+* ---- DONE: END = SAE + WR.T_W, then pair D, cleared by GO ----
+XEN1 WR tw SAE endb VDD VSS tr_timer_aoi21
+XEN2 endb end VDD VSS tr_timer_inv lp=0.2
 XPD2 end dr NB PB VDD VSS tr_timer_pair mn=2 mp=2
 XDN  dr GO doneb VDD VSS tr_timer_nand2
 XDNI doneb DONE VDD VSS tr_timer_inv wn=0.84 wp=1.12 lp=0.2

@@ -54,3 +54,34 @@ The block bench ctrl_timer does the same on the control flops alone (own row ``c
 the engine's outputs to the macro's pins with the same 0.5 ns setup and hold (output delays on
 A, D, WE and CE against CLK), so that ``bist_hold_slack`` covers the path into the macro; the
 pending list carries this rule under ``bist_flow``.
+
+Review of the blocks
+--------------------
+
+Two findings on the leaf blocks and their benches, in the review table's form (case, severity,
+fix, the run that covers it, state).
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R3: a chain pair's P half was one 0.84/0.3 switch under 12 starving units; at sf_cold the
+       starvers sat in triode and the FAST tap followed the PMOS corner, not the mirror
+     - medium: the taps must follow the reference
+     - every half's switch grows with its starvers (P: 0.42/0.15 a unit; N: 0.07 um a unit,
+       0.42 um least), so it drops ~0.1 V at mu x 5 uA
+     - ctrl_timer, SAE FAST after WLEN: tt 0.376 / sf_cold 0.596 ns before (+59 %), 0.342 /
+       0.436 ns after (+27 %, the static gates around the pair), on the new loads
+     - fixed
+   * - R4: the block benches loaded nets lighter than the macro (WL 40 fF, WLEN 35, SEL 30)
+     - high: block rows met on loads the macro does not have
+     - every load is the charge per rise over VDD that the macro draws at tt (an ammeter at the
+       driver, read_energy's reads): WL 68 fF, WLEN 64, SEL/SELB 72, PRE_B 134, SAE 70, RA/RAB
+       18; the WL driver grew 11 -> 16 um and PRE_B's last stage 20 -> 23 um to keep the rows
+     - rows ``wl_rise`` (every corner), ``preb_rise`` (ss_hot), ``write_pulse``,
+       ``done_after_sae``, ``ctrl_capture``
+     - met on the schematic

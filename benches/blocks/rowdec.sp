@@ -3,9 +3,11 @@
 * 100 ps PWL edges; GO is launched with RA. Access 1 at 2 ns changes the address 15 -> 0, access 2
 * at 12 ns changes it 0 -> 15. In each, the timer's tap (TAP) rises 50 ps after the clock, before
 * the decoder can have settled, so WLEN = TAP AND DECRDY waits for DECRDY alone: the worst race.
-* WLEN is that ideal AND behind 500 ohm (a timer output stage) into the 16 NAND3 inputs.
-* TAP falls at +1.5 ns, GO at +2.5 ns. Each WL carries 4 RC segments of 50 ohm and 10 fF (32
-* access gates and the wire across 16 columns). From 25 ns nothing moves (standby).
+* WLEN is that ideal AND behind 500 ohm (a timer output stage) into the four gating NAND2.
+* TAP falls at +1.5 ns, GO at +2.5 ns. Each WL carries 4 RC segments of 50 ohm and 17 fF: the
+* 68 fF is the charge per rise over VDD into a wordline of the macro at tt (read_energy's
+* reads: 32 access gates with their coupling to the bitlines, and 16 columns of wire).
+* From 25 ns nothing moves (standby).
 * Prints: wl_race_ns (least of t(DECRDY 50 % rise) - t(last PA/PB 50 % crossing) over both
 * changes), wl_rise_ns (10-90 % at the far end of the new row, worst), old_wl_max_mv (highest
 * level of the old row's WL, either end, during the change), other_wl_max_mv (highest level of
@@ -21,13 +23,13 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08
 
 .subckt wlrc NEAR FAR
 R1 NEAR n1 50
-C1 n1 0 10f
+C1 n1 0 17f
 R2 n1 n2 50
-C2 n2 0 10f
+C2 n2 0 17f
 R3 n2 n3 50
-C3 n3 0 10f
+C3 n3 0 17f
 R4 n3 FAR 50
-C4 FAR 0 10f
+C4 FAR 0 17f
 .ends wlrc
 
 VDEC vdec 0 {vdd}

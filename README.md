@@ -34,7 +34,7 @@ on the schematic: the column slice is not drawn yet, so nothing is extracted.
 | read SNM, worst mean - 4 x worst sigma | >= 60 mV | 284 mV (mean 324.7 at sf_cold, sigma 10.2 at fs_hot) | 5 corners x 100 samples | met |
 | write margin, worst mean - 4 x worst sigma | >= 100 mV | 512 mV (mean 610.9 at fs_hot, sigma 24.6 at tt) | 5 corners x 100 samples | met |
 | standby leakage, SLEEP, CLK stopped | <= 15 uA | 0.245 uA | ff_hot | met |
-| read energy per FAST read | <= 5 pJ | 7.10 pJ | tt | **unmet**, pending (attempt 1 of 3) |
+| read energy per FAST read | <= 5 pJ | 6.52 pJ (signoff sim read_energy, after the CI run) | tt | **unmet**, pending (attempt 3 of 3) |
 | half-select flips after 20 reads of one word | 0 | 0 | every corner, both settings | met |
 | stretch: zero errors in SAFE at 1.45 V, 0 and 70 C | 0 | 0 | ss_hot | met |
 | model error, March C- failures, BIST slack and DRC | locked | not built | | pending (not built yet) |

@@ -71,3 +71,38 @@ Each failure met while designing, with its cause and its fix, block by block.
   NAND3 and WL driver halved, FAST pair of the chain three times the current. Result: 7.10 pJ
   (control 1.86, timer 1.57, decoder 0.91, columns 2.48, Q 0.29), still unmet; access at ss_hot
   went from 3.26 to 2.66 ns as a side effect. Next: end the wordline before SAE, smaller SA.
+- **Read energy 7.10 pJ, attempt 2 of 3: 6.51 pJ, unmet.** Cause found by splitting the shares
+  further (a scratch copy of read_energy with a supply a group, tt, FAST): the columns' 2.48 pJ are
+  1.06 in the SA core, 0.20 in its SR latch, 0.37 in its data-line precharge and 0.86 in the
+  bitline precharge, because every bitline swings fully: WL fell 0.28 ns after WLEN and 0.4 ns
+  after SAE, and the cell (~100 uA) pulls ~18 fF of bitline at ~5 V/ns. Change: WLEN gated into
+  the four PA lines (PAG = PA.WLEN) and rows on NAND2(PAG, PB), so that WLEN drives 4 gates, not
+  16, and the WL falls through the same stages it rose by; a FAST read ends WLEN at WLS behind two
+  inverters (a wordline pulse of a few gate delays, apart from SAE), a SAFE read still at SAE;
+  DONE from SAE + WR.T_W; pairs B and C idle in a FAST read; switches sized with their starvers
+  (review R3). Result (scratch split, tt, FAST, same stimulus): 6.51 pJ: control 1.78, timer 1.32,
+  decoder 0.92, columns 2.22 (bitline precharge 0.72, SA 1.06, DL precharge 0.24, latch 0.19),
+  Q 0.29; dv at SAE 315 mV tt, 354 ss_hot, 417 ff_hot, 461 sf_cold, 284 fs_hot. What moved: WLEN
+  0.38 -> 0.20, pairs B and C 0.15 -> 0.03, the address flops 0.82 -> 0.75 (lighter predecoder
+  inputs), bitlines and DL 1.22 -> 0.96. What did not: the unselected columns still swing fully.
+- **The gated decoder first made the wordline late (dv 81 mV at tt, 38 mV at 1.45 V).** Cause:
+  the gating NAND2 and PAG driver were sized for the old 1.5 um stubs: WLEN to WL took 0.38 ns
+  against 0.14, and SAE fired before the WL had risen. Fix: gating NAND2 3 um stack, PAG driver
+  6/3 um, row NAND2 3 um (WLEN to WL 0.25 ns).
+- **A FAST pulse from WLS without delay never raised a wordline (dv 0 at ss_hot).** Cause: WLEN
+  peaked at 1.2 V, PAG at 0.96 V: the decoder's six stages filter a pulse of ~0.1 ns. Fix: two
+  inverters between WLS and the kill gate (WL pulse ~0.28 ns at tt). Between a runt and a pulse
+  that swings the unselected bitlines fully there is no usable width: 100 to 150 mV would need a
+  ~25 ps wordline.
+- **Read energy, attempt 3 of 3: 6.52 pJ, unmet.** Change: the DECRDY replica at half scale
+  (half NAND2, half line driver, two row loads, half the wire: 0.22 -> 0.14 pJ), a lighter SAE
+  driver (0.33 -> 0.30); then the loads of review R4, measured in the macro (charge per rise over
+  VDD), made two drivers grow: WL driver 11 -> 16 um (68 fF, not 40; 14 um gave 0.159 ns at
+  sf_cold) and PRE_B's last stage 20 -> 23 um (134 fF, not 110; 20 um gave 0.152 ns at ss_hot).
+  Result: read_energy, tt, FAST: 6.52 pJ, read_errors 0: control 1.80, timer 1.28, decoder 0.85,
+  columns 2.30, Q 0.29. Split (scratch): SA core 1.05 and latch 0.20 (tr_sa), bitline precharge
+  0.77, DL precharge 0.28, PRE_B 0.61, flops 0.75, clock 0.29, SAE 0.30, WL rows 0.29, WLEN 0.21,
+  gating 0.21, predecode 0.21, replica 0.14, IBIAS pin and mirror 0.25. What is left: tr_sa
+  (1.25 pJ, frozen) and the full bitline swing set by tr_cell's read current (1.05 pJ, frozen)
+  are 2.3 pJ; the fixed loads (PRE_B 134 fF, SEL 72 fF, SAE 70 fF, WL, Q) another 1.5 pJ; 5 pJ
+  needs both frozen cells to change (see the pending list).

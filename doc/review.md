@@ -14,7 +14,7 @@ at one corner while designing, named by bench and corner. The cases of the secon
 | DR5 | precharge timed from WL fall races the SA | PRE_B falls only at DONE; WEN = WR and WLEN falls before PRE_B; read_timing prints dl_hold_mv (least DL differential from SAE to DONE): row `dl_hold` (>= 50 mV, every corner); ctrl_timer: row `done_after_sae` (>= 0.5 ns) | met (CI): dl_hold 827 mV least (fs_hot); DONE 0.59 ns after SAE least (ff_hot) |
 | DR6 | the write-margin code can pass broken cells | meas/write_margin.py: each level from the held state, a sample that never flips is 0 mV and kept, a truncated sweep or a gap is an error; pytest tests/test_write_margin.py | tests pass (CI) |
 | DR7 | the WLEN-decoder race is worst at the slow corner | GO into tr_rowdec, replica path to DECRDY, WLEN = tap1 and DECRDY (second review, case 2); read_timing: rows `wl_race` (>= 0.1 ns, every corner) and `wl_race_1v45` | met (CI): 0.365 ns least (ff_hot); 0.829 ns at ss_hot, 1.45 V |
-| DR8 | read energy shares were under-counted | WL off with SAE; FAST tap short; read_energy prints its shares by block (tittle_ram_split); locked row `read_energy` | unmet (CI): 7.10 pJ against 5 pJ at tt, on the pending list; attempts in doc/failures.md |
+| DR8 | read energy shares were under-counted | FAST: a wordline pulse apart from SAE, WLEN gated into the PA lines, SAFE/write pairs idle; read_energy prints its shares by block (tittle_ram_split); locked row `read_energy` | unmet: 6.52 pJ against 5 pJ (read_energy, tt, FAST, attempt 3 of 3), on the pending list; attempts in doc/failures.md |
 | DR9 | SNM and write-margin budgets not in the goal's form | snm and write_margin at every corner, 100 samples each; the locked goals (worst mean less 4 x worst sigma) | met (CI): read SNM 284 mV, write margin 512 mV in the goal's form |
 | DR10 | a full-array run takes longer than planned | measured first, below; `.ci/run` prints CI's own time | measured, below; CI's own time is printed by `.ci/run` |
 | DR11 | a running clock in SLEEP burns the flops' energy | the internal clock is NAND(CLK, not SLPI); standby prints the current with CLK running in SLEEP: row `standby_clk_running` (<= 15 uA, ff_hot) | met (CI): 0.248 uA with CLK running in SLEEP, ff_hot |
