@@ -135,7 +135,8 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
      - the FAST pair's P half was set by one 0.84/0.3 switch over 12 starving units: at sf_cold
        the starvers sit in triode and the FAST tap follows the PMOS corner
      - medium
-     - @R3FIX@
+     - every half's switch grows with its starvers (P: 0.42/0.15 a unit; N: 0.07 um a unit,
+       0.42 um least), so it drops about 0.1 V at mu x 5 uA
      - rows ``dv_sae_fast`` (>= 100 mV) and ``dv_sae_safe`` (>= 150 mV) at every corner; read_mc
        (whole macro, four reads, 10 mismatch samples at ss_hot and sf_cold, FAST): rows
        ``read_mc_dv`` and ``read_mc_errors`` in every sample
@@ -144,7 +145,9 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
      - block benches loaded nets lighter than the macro (WL 40 against ~50 fF, WLEN 35 against
        ~98 fF, SEL 30 against ~65 fF)
      - medium
-     - @R4FIX@
+     - every load is the charge per rise over VDD that the macro draws at tt (read_energy's
+       reads): WL 68 fF, WLEN 64, SEL/SELB 72, PRE_B 134, SAE 70, RA/RAB 18; the WL driver grew
+       11 to 16 um and PRE_B's last stage 20 to 23 um to keep their rows
      - rows ``wl_rise``, ``write_pulse``, ``done_after_sae``, ``preb_rise``, ``ctrl_capture``
      - @R4@
    * - R5
