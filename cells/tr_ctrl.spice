@@ -137,8 +137,8 @@ XG2  g1 g2 VDD VSS tr_ctrl_inv wn=1.26 wp=2.1
 XG3  g2 GO VDD VSS tr_ctrl_inv wn=1.26 wp=2.1 $ timer, DECRDY replica (~15 fF)
 * ---- PRE_B: 134 fF, edges <= 0.15 ns at ss_hot; three stages from gon, as GO ----
 XPB0 gon pb0 VDD VSS tr_ctrl_inv wn=1.68 wp=3.4
-XPB1 pb0 pb1 VDD VSS tr_ctrl_inv wn=10 wp=5.4 $ a fast fall into the 20 um PMOS gate (~40 fF), slow NMOS at sf_cold
-XPB2 pb1 PRE_B VDD VSS tr_ctrl_inv wn=6 wp=23 $ 134 fF measured in the macro (20 um gave 0.152 ns at ss_hot); PRE_B = 0 in standby: L = 0.2 leaks ~26 nA at ff_hot
+XPB1 pb0 pb1 VDD VSS tr_ctrl_inv wn=10 wp=5.4 $ a fast fall into the 27 um PMOS gate (~50 fF), slow NMOS at sf_cold
+XPB2 pb1 PRE_B VDD VSS tr_ctrl_inv wn=6 wp=27 $ 134 fF measured in the macro; 23 um gave 0.165 ns at ss, -40 C (crossing); PRE_B = 0 in standby: L = 0.2 leaks ~30 nA at ff_hot
 * ---- WEN = WR.WLEN: 40 fF ----
 XWE1 WR WLEN wenb VDD VSS tr_ctrl_nand2 wn=0.84 wp=0.84
 XWE2 wenb WEN VDD VSS tr_ctrl_inv wn=2 wp=3.4

@@ -106,6 +106,16 @@ Each failure met while designing, with its cause and its fix, block by block.
   (1.25 pJ, frozen) and the full bitline swing set by tr_cell's read current (1.05 pJ, frozen)
   are 2.3 pJ; the fixed loads (PRE_B 134 fF, SEL 72 fF, SAE 70 fF, WL, Q) another 1.5 pJ; 5 pJ
   needs both frozen cells to change (see the pending list).
+- **PRE_B rose in 0.165 ns at the slow corner and -40 C (budget 0.15 ns).** Cause: found by the
+  crossings run (ctrl_timer, ss at -40 C, 1.62 V): a cold slow PMOS at 1.62 V has less drive than
+  at 125 C, and the last stage had been sized at ss_hot only. Fix: 23 -> 27 um; 0.143 ns there,
+  0.118 ns at ss_hot (ctrl_timer); the case is the own row preb_rise_cold.
+- **read_energy read every word right with bit 3's even mux leg held off (the planted fault
+  even_leg_off).** Cause: the off transmission gate couples part of the full bitline swing into
+  the floating data lines: DL - DLB at SAE was +-24 mV of the right sign (read_energy, tt, the
+  fault applied), and a nominal SA with no offset reads that. No read-error bench with nominal
+  devices can see a dead leg. Fix: none in the design; the case stays as a listed miss, and the
+  same fault is aimed at bl_diff_fast too (18 mV at ss_hot, FAST), which catches it.
 
 ## The drawn slice
 - **The bit cell did not fit the first 5.6 um pitch.** Cause: the two centre gate contacts of
