@@ -25,57 +25,57 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
      - every bench makes the reference with a bench PMOS mirror on its own supply; the macro
        cuts the reference at its diode
      - standby rows ``ibias_sleep`` (<= 10 nA, ff_hot), ``ibias_headroom`` (>= 350 mV, sf_cold)
-     - @DR1@
+     - met (CI): 0.29 nA in SLEEP at ff_hot; 826 mV of headroom at sf_cold
    * - DR2
      - grounding the mirror gates in SLEEP crowbars the PMOS mirror
      - high
      - NB to VSS, PB to VDD through a 0.42/0.3 PMOS, both diode branches open
      - locked ``standby_leakage``; planted fault ``mirror_grounded``
-     - @DR2@
+     - met (CI): 0.328 uA at ff_hot; fault @MG@
    * - DR3
      - a 10 ns wake cannot bias the mirror lines: the first access after SLEEP is lost
      - high
      - t_wake <= 30 ns, mirror lines < 100 fF each
      - wake bench (100 ns of SLEEP, access 19.5 ns after it, all words read back): row ``wake``
        at ss_hot, ff_hot, sf_cold
-     - @DR3@
+     - missed in CI (0 bits at ss_hot and ff_hot, 8 at sf_cold: one read, word 25), a fault of the loosened step control: the same deck with the defaults reads every word right at sf_cold (run by hand); wake now keeps the defaults, not rerun in CI yet
    * - DR4
      - the checkerboard cannot see rows that alias within a parity or data bits that short
      - high
      - array_rw pattern 2: address-unique words, writes and reads of opposite data back to back
      - row ``address_pattern`` (tt, ss_hot); planted faults ``rows_aliased``, ``q_bits_shorted``
-     - @DR4@
+     - met (CI): 0 bits at tt and ss_hot; faults @RA@ (address_pattern) and @QB@ (read_energy_errors)
    * - DR5
      - precharge timed from WL fall shorts DL/DLB while the StrongARM decides
      - high
      - PRE_B falls only at DONE; WEN falls before PRE_B
      - rows ``dl_hold`` (>= 50 mV, every corner), ``done_after_sae`` (>= 0.5 ns)
-     - @DR5@
+     - met (CI): dl_hold 471 mV least (fs_hot); DONE 0.652 ns after SAE least (ff_hot)
    * - DR6
      - the write-margin code can pass broken cells (first-point flips, dropped samples)
      - medium
      - each level from the held state; a never-flipping sample is 0 mV and kept; a truncated
        sweep is an error
      - pytest tests/test_write_margin.py
-     - @DR6@
+     - tests pass (CI, pytest)
    * - DR7
      - WLEN races the decoder at the slow corner and at 1.45 V: a runt wordline on the old row
      - high
      - WLEN = chain tap AND DECRDY, a replica decoder path from GO
      - rows ``wl_race`` (>= 0.1 ns, every corner), ``wl_race_1v45``
-     - @DR7@
+     - met (CI): 0.356 ns least (ff_hot); 0.844 ns at ss_hot, 1.45 V
    * - DR8
      - read-energy shares added to 2.7 pJ but came to about 4.5 pJ
      - medium
      - WL off early, access L >= 0.2 um, a 1:4 PMOS mirror; shares printed by block
      - locked ``read_energy`` with its shares; attempts in doc/failures.md
-     - @DR8@
+     - **unmet** (CI): 7.42 pJ with the slice extracted (6.52 on the schematic) against 5 pJ, after three attempts; on the pending list
    * - DR9
      - SNM and write-margin budgets were not in the goal's form (worst mean less 4 x worst sigma)
      - high
      - budgets in the goal's form; the cell sized by area
      - snm and write_margin, 100 samples at each of five corners; the locked goals
-     - @DR9@
+     - met (CI): read SNM 284 mV, write margin 512 mV in the goal's form
    * - DR10
      - a full-array run takes longer than planned; CI over its time
      - low
@@ -87,7 +87,7 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
      - medium
      - the internal clock is NAND(CLK, not SLPI)
      - row ``standby_clk_running`` (<= 15 uA, ff_hot)
-     - @DR11@
+     - met (CI): 0.319 uA with CLK running in SLEEP, ff_hot
    * - S1
      - SLEEP raised 0.5 ns after a write edge cuts the bias mid-access: the write is lost and
        DONE never comes
@@ -95,13 +95,13 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
      - tr_ctrl latches SLEEP into SLPI only with no access in flight; SLPI gates the clock and
        the timer
      - wake bench raises SLEEP 0.5 ns after a write edge and reads the word back (row ``wake``)
-     - @S1@
+     - as DR3
    * - S2
      - DECRDY had no per-access event, so it could not hold WLEN back
      - high
      - GO into tr_rowdec through a replica path; DECRDY falls with GO
      - rows ``wl_race``, ``wl_race_1v45``
-     - @S2@
+     - met (CI), as DR7
    * - S3
      - the 0.5 ns input hold was never tested
      - high
@@ -109,7 +109,7 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
        on the flops alone. Not built yet: the self-test engine's flow must constrain its outputs
        to the macro's pins with the same setup and hold (pending: ``bist_flow``)
      - locked ``bit_errors`` (20 runs); row ``ctrl_capture``
-     - @S3@
+     - met (CI) for the macro: 0 bit errors in all 20 locked runs, ctrl_capture 0; the engine's half not built yet
    * - R1
      - patterns 0 and 1 read in address order: 16 of 32 expected words equal the one before, so
        a read that never fires passes with Q held
@@ -119,8 +119,9 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
        sees both: a read that toggles every Q, as asked, cannot see a dead data line whose SA
        still fires, since the latch memory (sa_memory_mv > 0) then flips Q at each read.
        read_energy adds a toggling and a repeating read of word 0 after its window
-     - planted fault ``even_leg_off`` (bit 3's even mux leg held off): row
-       ``read_energy_errors`` at tt
+     - planted fault ``even_leg_off`` (bit 3's even mux leg held off) against
+       ``read_energy_errors`` at tt, and the same patch as ``even_leg_off_dv`` against
+       ``bl_diff_fast``
      - @R1@
    * - R2
      - the SA rows judged spread only: a stuck SA gives sigma 0; a 60 mV systematic offset passed
@@ -130,7 +131,7 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
        column's leg; dv_sae signed toward the data; read_errors a row of read_timing
      - rows ``sa_offset``, ``sa_offset_mean``, ``sa_bound``, ``sa_memory``, ``read_errors``;
        goals ``sa_offset_hi_mv``, ``sa_offset_lo_mv``
-     - @R2@
+     - met (CI): sigma 7.38 mV, mean -0.83 mV (abs(mean) + 4 sigma 30.4 mV) at tt; no search at its bound; memory <= 0.59 mV; read_errors 0
    * - R3
      - the FAST pair's P half was set by one 0.84/0.3 switch over 12 starving units: at sf_cold
        the starvers sit in triode and the FAST tap follows the PMOS corner
@@ -140,7 +141,7 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
      - rows ``dv_sae_fast`` (>= 100 mV) and ``dv_sae_safe`` (>= 150 mV) at every corner; read_mc
        (whole macro, four reads, 10 mismatch samples at ss_hot and sf_cold, FAST): rows
        ``read_mc_dv`` and ``read_mc_errors`` in every sample
-     - @R3@
+     - met (CI): FAST 426 mV, SAFE 1674 mV least (fs_hot); read_mc 374 mV least (ss_hot, sample 4), 0 errors in 20 samples
    * - R4
      - block benches loaded nets lighter than the macro (WL 40 against ~50 fF, WLEN 35 against
        ~98 fF, SEL 30 against ~65 fF)
@@ -149,7 +150,7 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
        reads): WL 68 fF, WLEN 64, SEL/SELB 72, PRE_B 134, SAE 70, RA/RAB 18; the WL driver grew
        11 to 16 um and PRE_B's last stage 20 to 23 um to keep their rows
      - rows ``wl_rise``, ``write_pulse``, ``done_after_sae``, ``preb_rise``, ``ctrl_capture``
-     - @R4@
+     - met (CI): wl_rise 0.143 ns (sf_cold), preb_rise 0.118 ns (ss_hot), write pulse 1.73 ns, DONE 0.652 ns after SAE, capture 0
    * - R5
      - half_select could not fail: identical nominal cells read from full precharge, and a
        write's half-selected cells overwritten before they were read
@@ -159,14 +160,87 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
        every cell of 256 is compared with its end state. An own row runs it with every device
        under a mismatch draw at fs_hot, SAFE
      - locked ``half_select`` (every corner, both settings); row ``half_select_mm`` (4 samples)
-     - @R5@
+     - met (CI): 0 flips at every corner, both settings, and in 4 mismatch samples at fs_hot, SAFE
 
 Crossings
 ---------
 
-@CROSSINGS@
+Each block's shortest bench was run once, outside CI, at the crossings of the ranges that no
+corner covers (``make crossings``, tools/crossings.sh, 2026-12-25 on the design of the CI run;
+snm and write_margin as one nominal sample, the rest as their rows). Every row of those benches
+is met at the three crossings inside the ranges; only the block budgets miss at 1.45 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench (row)
+     - ss, -40 C, 1.62 V
+     - ff, -40 C, 1.98 V
+     - ff, 125 C, 1.62 V
+     - ss, 0 C, 1.45 V, SAFE
+     - ss, 70 C, 1.45 V, SAFE
+   * - rowdec (wl_rise <= 0.15 ns)
+     - 0.138
+     - 0.076
+     - 0.105
+     - **0.184**
+     - **0.162**
+   * - sa_dout (q_drive <= 0.35 ns)
+     - 0.295
+     - 0.136
+     - 0.193
+     - **0.400**
+     - **0.354**
+   * - ctrl_timer (preb_rise <= 0.15 ns; capture, write pulse, DONE after SAE)
+     - 0.143, all met
+     - 0.073, all met
+     - 0.097, all met
+     - **0.193**, the rest met
+     - **0.161**, the rest met
+   * - snm, nominal (read SNM, mV)
+     - 387
+     - 432
+     - 316
+     - 335
+     - 332
+   * - write_margin, nominal (mV)
+     - 659
+     - 939
+     - 721
+     - 561
+     - 569
+   * - colslice, extracted (read errors; DL - DLB at SAE, mV)
+     - 0; 1531
+     - 0; 2119
+     - 0; 1538
+     - 0; 989
+     - 0; 842
+
+Mended: PRE_B rose in 0.165 ns at ss, -40 C, 1.62 V (inside the ranges); its last stage went from
+23 to 27 um, and the case is the own row ``preb_rise_cold``. Listed, not mended: at 1.45 V the
+wordline rise, the Q driver and PRE_B's rise miss the block budgets, which the plan sets for
+the supply range (1.62 to 1.98 V). The specification asks only for zero errors in SAFE at
+1.45 V, 0 and 70 C, which the stretch row ``bit_errors_1v45`` runs on the whole array in CI.
+
 
 CI cost
 -------
 
-@COST@
+What one array run costs. 100 ns of array_rw at tt (the first nine cycles, one thread, other
+runs sharing the machine, ngspice's ``rusage``): 1,238 accepted and 212 rejected time points,
+7,188 iterations, 156 s, of which 56 s went to expanding the kit's device subcircuits and 78 s
+to loading the devices' equations; the solve itself took 3 s. A longer largest step (1 ns) cut
+the points to 1,068 and saved no time; Gear integration took 1,834 points and 17 % more time;
+trtol = 14 took 956 points and 72 rejected, 21 % less load time; device bypass 14 % less.
+array_rw and half_select therefore run with trtol = 14 and bypass: they
+cut read_energy's run at tt from 224 to 156 s and moved its figure by 0.7 % (8.075 to 8.129 pJ,
+each share within 1.7 %), far below what decides a read's data. The decks whose figures are
+times, differentials or energy keep the defaults, and so does wake, which read one word wrong
+at sf_cold with them in CI and right without (doc/failures.md). With the slice extracted and these options, a
+64-cycle array run took 594 to 596 s (6,319 to 6,417 points) with four runs at once.
+
+The whole ``.ci/run`` of the README's run, by bench (``make cost``: a run's time is its log's
+last write less its deck's; memory is rusage's largest ngspice size, printed by the macro decks):
+
+@COSTTABLE@
+

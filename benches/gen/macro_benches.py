@@ -239,10 +239,11 @@ def q_checks(reads_by_pattern, name):
     return lines
 
 
-# Bit-error decks (array_rw, half_select, wake) loosen the step control: trtol 14 (7 by default)
+# Two bit-error decks (array_rw, half_select) loosen the step control: trtol 14 (7 by default)
 # and device bypass cut read_energy's run at tt from 224 to 156 s and moved its figure by 0.7 %
 # (8.075 to 8.129 pJ, every share within 1.7 %); a read's data does not move with that. Decks
-# whose figures are times, differentials or energy keep the defaults.
+# whose figures are times, differentials or energy keep the defaults, and so does wake: with
+# these options it read one word wrong at sf_cold (word 25), which the defaults read right.
 LOOSE = ".options klu trtol=14 bypass=1"
 
 
@@ -463,7 +464,7 @@ def wake():
     about = ("* wake: zero bit errors after 100 ns of SLEEP with the access edge t_wake after SLEEP\n"
              "* falls, including a write that SLEEP followed by 0.5 ns (DR3; second review case 1).")
     return deck("tittle-ram wake", about, {0: cyc}, False, {0: words}, body,
-                [f"v(q{b})" for b in range(8)], options=LOOSE)
+                [f"v(q{b})" for b in range(8)])
 
 
 # ---------------------------------------------------------------- standby

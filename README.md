@@ -21,36 +21,41 @@ each size beside its device).
 
 ## Results
 
-Figures of the CI run named under the table (signoff's spec/table.md). Every figure is
-on the schematic: that run predates the drawn column slice (below), whose extraction the
-macro's benches now simulate.
+Figures of the CI run named under the table (signoff's spec/table.md). The even column of every
+bit is the drawn slice, simulated from its extraction (capacitance only) in every macro bench;
+the odd columns and the periphery are schematic with estimated wire loads. "extracted" below
+marks a figure whose bench holds the extracted slices, "schematic" one that holds none.
 
-| row | limit | figure | where | state |
-|---|---|---|---|---|
-| bit errors, checkerboard and inverse, both settings, all 32 words | 0 | 0 | every corner (20 runs) | met |
-| array_tt (first light): the same at typical | 0 | 0 | tt, FAST and SAFE | met |
-| address-unique pattern (DR4) | 0 | 0 | tt, ss_hot, FAST | met |
-| FAST read access, CLK to Q | <= 4.0 ns | 2.66 ns | ss_hot | met (stretch 3.0 ns met too) |
-| differential at sense enable, FAST / SAFE | >= 100 / 150 mV | 894 / 1622 mV | ss_hot | met |
-| read SNM, worst mean - 4 x worst sigma | >= 60 mV | 284 mV (mean 324.7 at sf_cold, sigma 10.2 at fs_hot) | 5 corners x 100 samples | met |
-| write margin, worst mean - 4 x worst sigma | >= 100 mV | 512 mV (mean 610.9 at fs_hot, sigma 24.6 at tt) | 5 corners x 100 samples | met |
-| standby leakage, SLEEP, CLK stopped | <= 15 uA | 0.245 uA | ff_hot | met |
-| read energy per FAST read | <= 5 pJ | 6.52 pJ (signoff sim read_energy, after the CI run) | tt | **unmet**, pending (attempt 3 of 3) |
-| half-select flips after 20 reads of one word | 0 | 0 | every corner, both settings | met |
-| stretch: zero errors in SAFE at 1.45 V, 0 and 70 C | 0 | 0 | ss_hot | met |
-| model error, March C- failures, BIST slack and DRC | locked | not built | | pending (not built yet) |
-| own: wl_race (DR7) / at 1.45 V | >= 0.1 ns | 0.365 ns (ff_hot) / 0.829 ns | every corner / ss_hot | met |
-| own: dl_hold (DR5) | >= 50 mV | 827 mV | fs_hot | met |
-| own: SA offset sigma (4 sigma <= 50 mV) | <= 12.5 mV | 8.48 mV | tt, ss_hot x 100 samples | met |
-| own: wake after 100 ns of SLEEP (DR3) | 0 | 0 | ss_hot, ff_hot, sf_cold | met |
-| own: IBIAS pin in SLEEP / headroom awake (DR1) | <= 10 nA / >= 350 mV | 0.29 nA / 826 mV | ff_hot / sf_cold | met |
-| own: standby with CLK running in SLEEP (DR11) | <= 15 uA | 0.248 uA | ff_hot | met |
-| own: block budgets (WL rise, Q driver, PRE_B rise, write pulse, DONE after SAE, capture) | | all met | | met |
-| planted faults: rows aliased, Q bits shorted, mirror grounded | each caught | 3 of 3 caught | | met |
+| row | limit | figure | where | view | state |
+|---|---|---|---|---|---|
+| bit errors, checkerboard and inverse, both settings, all 32 words | 0 | 0 | every corner (20 runs) | extracted | met |
+| array_tt (first light) / address-unique pattern (DR4) | 0 | 0 / 0 | tt / tt, ss_hot, FAST | extracted | met |
+| FAST read access, CLK to Q | <= 4.0 ns | 2.88 ns | ss_hot | extracted | met (stretch 3.0 ns met too) |
+| differential at sense enable, FAST / SAFE | >= 100 / 150 mV | 521 / 1698 mV | ss_hot | extracted | met |
+| the same at every corner, signed toward the data (R3) | >= 100 / 150 mV | 426 / 1674 mV | fs_hot | extracted | met |
+| read SNM, worst mean - 4 x worst sigma | >= 60 mV | 284 mV (mean 324.7 at sf_cold, sigma 10.2 at fs_hot) | 5 corners x 100 samples | schematic | met |
+| write margin, worst mean - 4 x worst sigma | >= 100 mV | 512 mV (mean 610.9 at fs_hot, sigma 24.6 at tt) | 5 corners x 100 samples | schematic | met |
+| standby leakage, SLEEP, CLK stopped | <= 15 uA | 0.328 uA | ff_hot | extracted | met |
+| read energy per FAST read | <= 5 pJ | 7.42 pJ (6.52 with the slice on the schematic) | tt | extracted | **unmet**, pending after three attempts |
+| half-select flips (the odd word written first, 16 reads, writes back) | 0 | 0 | every corner, both settings | extracted | met |
+| the same with every device under a mismatch draw (R5) | 0 | 0 | fs_hot, SAFE, 4 samples | extracted | met |
+| stretch: zero errors in SAFE at 1.45 V, 0 and 70 C | 0 | 0 | ss_hot | extracted | met |
+| model error, March C- failures, BIST slack and DRC | locked | not built | | | pending (not built yet) |
+| own: wl_race (DR7) / at 1.45 V | >= 0.1 ns | 0.356 ns (ff_hot) / 0.844 ns | every corner / ss_hot | extracted | met |
+| own: dl_hold (DR5) | >= 50 mV | 471 mV | fs_hot | extracted | met |
+| own: read errors in read_timing, both settings (R2) | 0 | 0 | every corner | extracted | met |
+| own: read path under mismatch, FAST (R3): least differential / errors | >= 100 mV / 0 | 374 mV / 0 | ss_hot, sf_cold, 10 samples each | extracted | met |
+| own: SA offset on its real load: sigma / mean / abs(mean) + 4 sigma (R2) | 12.5 / +-50 / 50 mV | 7.38 / -0.83 / 30.4 mV | tt, ss_hot x 100 samples | extracted | met |
+| own: SA searches at the bound / latch memory (R2) | 0 / +-5 mV | 0 / 0.59 mV | every sample | extracted | met |
+| own: wake after 100 ns of SLEEP (DR3) | 0 | 0 at ss_hot and ff_hot; **8 bits at sf_cold** (0 with the default step control, run by hand on CI's deck) | ss_hot, ff_hot, sf_cold | extracted | **missed in this run**; the deck now keeps the default step control |
+| own: IBIAS pin in SLEEP / headroom awake (DR1) | <= 10 nA / >= 350 mV | 0.29 nA / 826 mV | ff_hot / sf_cold | extracted | met |
+| own: standby with CLK running in SLEEP (DR11) | <= 15 uA | 0.319 uA | ff_hot | extracted | met |
+| own: block budgets: WL rise, Q driver, PRE_B rise (also at ss, -40 C), write pulse, DONE after SAE, capture | | 0.143 ns, 0.262 ns, 0.118 / 0.143 ns, 1.73 ns, 0.652 ns, 0 | worst corners | schematic | met |
+| slice: DRC, LVS, its write-read bench | 0 errors, matched, 0 | as required | tt, ss_hot, ff_hot | extracted | met (SIGNOFF PASS) |
+| planted faults | each caught | @FAULTS@ | | | @FSTATE@ |
 
-Run: `.ci/run` on a clean clone of commit 9370f21 with an empty HOME, 2026-12-25, 3594 s on 8
-cores (spec 3042 s, faults 546 s); verdict SIGNOFF OPEN, everything that failed on
-signoff/pending. An earlier `signoff run` in the work tree gave the same table.
+Run: `.ci/run` on a clean clone of commit 909ab4b with an empty HOME, 2026-12-25 (@CITIME@);
+the slice's sign-off SIGNOFF PASS, the macro's @VERDICT@.
 
 ## The drawn column slice
 
@@ -58,25 +63,24 @@ layout/tr_colslice.py draws the even column of a bit with klayout.db (`make layo
 build/gds/tr_colslice.gds; layout/CONVENTIONS.txt has its layers and line positions):
 precharge at the top, 16 mirrored cells between two tap rows, one mux leg, the write driver
 and the SA, all on the kit's ordinary logic rules. The cells' n-well is on VDDA, the
-periphery's wells on VDD. `make colslice` signs it off alone (signoff/colslice.toml: Magic and
-KLayout DRC, netgen LVS against cells/levels/tr_colslice.spice, a write-read bench on its
-extraction at tt, ss_hot and ff_hot, and the planted fault blb_mcon_missing). Picture:
-doc/tr_colslice.png (`make plot`).
+periphery's wells on VDD. The SA's input pair and cross-coupled pairs sit in one row mirrored
+about the SA's axis with dummies at its ends, SAE running up the axis between SN and SP; DL and
+DLB are drawn alike (3.14 fF of wiring each in the SA). `make colslice` signs it off alone
+(signoff/colslice.toml: Magic and KLayout DRC, netgen LVS against
+cells/levels/tr_colslice.spice, a write-read bench on its extraction at tt, ss_hot and ff_hot,
+and the planted fault blb_mcon_missing). Picture: doc/tr_colslice.png (`make plot`).
 
 | figure | value | run |
 |---|---|---|
-| bit cell | 5.84 x 1.40 um = 8.18 um2 (estimate in tr_cell.spice: about 9 um2) | drawn pitch |
-| slice | 5.84 x 59.3 um = 346.4 um2 (cells and taps 25.3 um, SA 16.4, write driver 7.4) | colslice, tr_colslice.area_um2 |
-| read errors, write 1 and 0 then read | 0 | colslice bench, tt, ss_hot, ff_hot |
-| DL - DLB at SAE | least 1188 mV (limit 100; 1823 at tt) | colslice bench, ss_hot |
+| bit cell | 5.84 x 1.40 um = 8.18 um2, against the estimate of about 9 um2 (5.4 x 1.7) | drawn pitch |
+| slice | 5.84 x 59.3 um = 346.4 um2 (cells and taps 25.3 um high, SA 16.4, write driver 7.4) | CI, colslice, tr_colslice.area_um2 |
+| Magic and KLayout DRC, netgen LVS | 0 errors, matched | CI, colslice |
+| read errors, write 1 and 0 then read | 0 | CI, colslice, tt, ss_hot, ff_hot |
 | wiring of the slice | 114 fF in all: BL 6.2 fF, DL 7.3, PRE_B 10.8, SAE 5.2, a WL 1.7 | Magic extraction ("c") |
 
-In the macro the even columns are simulated from this extraction: read_energy at tt (`signoff
-sim`, its `.ic` lines renamed as below) reads with zero errors and gives 8.06 pJ against 7.10 on
-the schematic in the CI run above (columns 2.88 against 2.48 pJ, control 2.23 against 1.86: the slice's own wiring,
-with the macro's estimated global lines still on top). The even columns' inner nets are
-named as in a flat extraction: a cell's nodes are `v(xram.xs.xb0.xev.xc0_q)` and `..._qb` (xcN for
-row N), DL and DLB are the bit's `v(xram.xs.xb0.dl)` and `v(xram.xs.xb0.dlb)`.
+The even columns' inner nets are named as in a flat extraction: a cell's nodes are
+`v(xram.xs.xb0.xev.xc0_q)` and `..._qb` (xcN for row N); DL and DLB are the bit's
+`v(xram.xs.xb0.dl)` and `v(xram.xs.xb0.dlb)`.
 
 ## The two commands
 
@@ -85,9 +89,14 @@ row N), DL and DLB are the bit's `v(xram.xs.xb0.dl)` and `v(xram.xs.xb0.dlb)`.
     make test     # what CI runs: the measurement tests (pytest), the slice's sign-off, then
                   # the whole sign-off
 
+`make crossings` runs each block's shortest bench at the crossings of the ranges (outside CI;
+the table is in doc/design_review.rst), `make cost` tables the last sign-off's core-minutes and
+memory by bench.
+
 `make sim BENCH=read_timing CORNER=ss_hot` runs one bench at one corner. On a fresh machine of
 this kind both commands install what they need (tools/setup.sh: the Python packages numpy and
-pytest; the simulators, the kit and signoff come with the machine, and setup stops with a clear
+pytest, and KLayout's Python module where the machine's Python lacks it; the simulators, the
+kit and signoff come with the machine, and setup stops with a clear
 message if one is missing).
 
 ## Sign-off
@@ -110,8 +119,9 @@ FAIL or ERROR fails CI.
 | benches/blocks/*.sp | block benches: row decoder, SA with Q driver, control with timer |
 | meas/ | SNM (largest square in the smaller lobe) and write margin, with pytest tests in tests/ |
 | signoff/ | tittle_ram.limits.toml (equal copy of the lock), tittle_ram.toml (cells, benches, own rows, faults), colslice.toml (the drawn slice alone), pending |
-| tests/faults/ | planted faults (patches) that signoff applies to a copy |
-| doc/design_review.rst | the review findings and the run or row that shows each closed |
+| tests/faults/ | planted faults (patches) that signoff applies to a copy: rows_aliased, q_bits_shorted, mirror_grounded, even_leg_off (macro); blb_mcon_missing (slice) |
+| tools/ | setup.sh (what the targets install), crossings.sh (`make crossings`), cost_table.py (`make cost`) |
+| doc/design_review.rst | the review findings and the run or row that shows each closed, the crossings, CI's cost |
 | doc/failures.md | each design failure met, with its cause and fix |
 
 ## Changes to the plan's ports
@@ -120,5 +130,7 @@ FAIL or ERROR fails CI.
 - tr_ctrl gives SLPI, the internal sleep, to tr_timer's SLEEP (second review, case 1): SLEEP
   takes effect only once the access in flight has finished.
 - Periphery PMOS that are off in standby are at L = 0.2 um, not 0.3 (plan, standby budget):
-  1.15 nA/um at ff_hot keeps the macro at 0.245 uA in standby (limit 15 uA) and cut the read
-  energy from 8.2 to 7.1 pJ.
+  1.15 nA/um at ff_hot keeps the macro near 0.26 uA in standby (limit 15 uA).
+- A FAST read ends its wordline a few gate delays after it rises (WLS behind two inverters),
+  apart from SAE; a SAFE read keeps it on until SAE (plan: WL off at SAE in both). WLEN is
+  gated into the four predecoded PA lines, and the rows are NAND2(PA.WLEN, PB).

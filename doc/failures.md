@@ -116,6 +116,11 @@ Each failure met while designing, with its cause and its fix, block by block.
   fault applied), and a nominal SA with no offset reads that. No read-error bench with nominal
   devices can see a dead leg. Fix: none in the design; the case stays as a listed miss, and the
   same fault is aimed at bl_diff_fast too (18 mV at ss_hot, FAST), which catches it.
+- **wake read one word wrong at sf_cold in CI (8 bits: word 25 read 0x00 for 0xFF).** Cause: the
+  loosened step control (trtol 14, device bypass) that the bit-error decks had taken to save CI
+  time; the same deck with the default step control reads every word right (wake, sf_cold, run
+  by hand on CI's deck). Fix: wake keeps the defaults; array_rw and half_select keep the looser
+  control, which read right in all their CI runs (26 and 14), but they rest on it.
 
 ## The drawn slice
 - **The bit cell did not fit the first 5.6 um pitch.** Cause: the two centre gate contacts of
