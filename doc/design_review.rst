@@ -31,7 +31,7 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
      - high
      - NB to VSS, PB to VDD through a 0.42/0.3 PMOS, both diode branches open
      - locked ``standby_leakage``; planted fault ``mirror_grounded``
-     - met (CI): 0.328 uA at ff_hot; fault @MG@
+     - met (CI): 0.328 uA at ff_hot; fault mirror_grounded caught
    * - DR3
      - a 10 ns wake cannot bias the mirror lines: the first access after SLEEP is lost
      - high
@@ -44,7 +44,7 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
      - high
      - array_rw pattern 2: address-unique words, writes and reads of opposite data back to back
      - row ``address_pattern`` (tt, ss_hot); planted faults ``rows_aliased``, ``q_bits_shorted``
-     - met (CI): 0 bits at tt and ss_hot; faults @RA@ (address_pattern) and @QB@ (read_energy_errors)
+     - met (CI): 0 bits at tt and ss_hot; faults rows_aliased caught (address_pattern) and q_bits_shorted caught (read_energy_errors)
    * - DR5
      - precharge timed from WL fall shorts DL/DLB while the StrongARM decides
      - high
@@ -81,7 +81,7 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
      - low
      - pattern runs of 64 cycles; ``.ic`` with ``uic``; KLU
      - CI's own time and the cost table below
-     - @DR10@
+     - **missed** the 75-minute aim (CI): 6640 s on 8 cores with the slice extracted (spec 5552 s, faults 1061 s), under the 120-minute limit; cost table below
    * - DR11
      - a clock running in SLEEP burns the flops' energy
      - medium
@@ -122,7 +122,7 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
      - planted fault ``even_leg_off`` (bit 3's even mux leg held off) against
        ``read_energy_errors`` at tt, and the same patch as ``even_leg_off_dv`` against
        ``bl_diff_fast``
-     - @R1@
+     - met (CI) for the orders (0 bit errors in all array and wake runs but the one of DR3); the fault even_leg_off is a listed miss of read_energy_errors (the off leg couples +-24 mV into the floating data lines, which a nominal SA reads); even_leg_off_dv caught by bl_diff_fast
    * - R2
      - the SA rows judged spread only: a stuck SA gives sigma 0; a 60 mV systematic offset passed
      - medium
@@ -240,7 +240,24 @@ at sf_cold with them in CI and right without (doc/failures.md). With the slice e
 64-cycle array run took 594 to 596 s (6,319 to 6,417 points) with four runs at once.
 
 The whole ``.ci/run`` of the README's run, by bench (``make cost``: a run's time is its log's
-last write less its deck's; memory is rusage's largest ngspice size, printed by the macro decks):
+last write less its deck's; memory is rusage's largest ngspice size, printed by the macro decks)::
 
-@COSTTABLE@
+    | bench | runs | core-minutes | longest run, min | peak memory, GB |
+    |---|---|---|---|---|
+    | array_rw | 28 | 383 | 17.6 | 2.14 |
+    | half_select | 14 | 83 | 7.7 | 2.15 |
+    | sa_offset | 200 | 76 | 0.5 | - |
+    | read_timing | 17 | 53 | 3.7 | 2.14 |
+    | read_mc | 20 | 47 | 2.6 | 2.14 |
+    | ctrl_timer | 6 | 34 | 6.0 | 0.52 |
+    | wake | 3 | 22 | 8.5 | 2.14 |
+    | read_energy | 3 | 13 | 5.7 | 2.14 |
+    | write_margin | 500 | 12 | 0.1 | - |
+    | standby | 3 | 11 | 4.3 | 2.14 |
+    | rowdec | 5 | 9 | 2.0 | - |
+    | snm | 500 | 8 | 0.0 | - |
+    | sa_dout | 1 | 0 | 0.4 | - |
+    | all | 1300 | 751 | | |
+
+The rows count the planted faults' runs with their bench (array_rw 26 + 2, read_energy 1 + 2, read_timing 16 + 1, standby 2 + 1).
 

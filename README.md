@@ -52,10 +52,10 @@ marks a figure whose bench holds the extracted slices, "schematic" one that hold
 | own: standby with CLK running in SLEEP (DR11) | <= 15 uA | 0.319 uA | ff_hot | extracted | met |
 | own: block budgets: WL rise, Q driver, PRE_B rise (also at ss, -40 C), write pulse, DONE after SAE, capture | | 0.143 ns, 0.262 ns, 0.118 / 0.143 ns, 1.73 ns, 0.652 ns, 0 | worst corners | schematic | met |
 | slice: DRC, LVS, its write-read bench | 0 errors, matched, 0 | as required | tt, ss_hot, ff_hot | extracted | met (SIGNOFF PASS) |
-| planted faults | each caught | @FAULTS@ | | | @FSTATE@ |
+| planted faults | each caught | rows_aliased, q_bits_shorted, mirror_grounded, even_leg_off_dv caught; even_leg_off not caught by read_energy (listed miss) | | | 4 of 5 caught, one listed on signoff/pending |
 
-Run: `.ci/run` on a clean clone of commit 909ab4b with an empty HOME, 2026-12-25 (@CITIME@);
-the slice's sign-off SIGNOFF PASS, the macro's @VERDICT@.
+Run: `.ci/run` on a clean clone of commit 909ab4b with an empty HOME, 2026-12-25 (6640 s on 8 cores: spec rows 5552 s, planted faults 1061 s);
+the slice's sign-off SIGNOFF PASS, the macro's SIGNOFF FAIL: the one row that failed off the pending list was wake at sf_cold, a fault of the loosened step control (doc/failures.md), mended after the run and not yet rerun in CI.
 
 ## The drawn column slice
 
