@@ -36,6 +36,7 @@ SSET dout dset sw 0 swset
 
 .control
 save v(xev.xsa_sn) v(xev.xsa_sp)
+* lo, hi, mid live in the const plot; each tran makes its own plot, read, then destroyed
 let vcm = @vdd[dc] - 0.1
 let off1 = 0
 let hits = 0

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Each block's shortest bench at the crossings of the ranges that no corner covers (outside CI):
-# `make crossings`, or `tools/crossings.sh BENCH ...` for some. Writes build/crossings/NAME.log and prints one line per row: crossing,
-# bench, the row's verdict as signoff gives it.
+# `make crossings`, or `tools/crossings.sh BENCH ...` for some. Writes build/crossings/NAME.log
+# and prints one line per row: crossing, bench, the row's verdict as signoff gives it.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 out=build/crossings

@@ -414,21 +414,20 @@ def cell_flips(words, tend, name, top="xram.xs"):
 def half_select():
     """Row 5 (words 10, even column, and 11, odd): the odd word is written first, so the even
     cells are half-selected during a write; then the even word; then 16 reads alternating
-    between the two words (each cell is half-selected in 8 of them); then both words are written back, each write with the other column's cells
-    half-selected; then the row and its neighbour rows are read back, and every one of the 256
+    between the two words (each cell is half-selected in 8 of them); then both words are written
+    back, each write with the other column's cells half-selected; then the row and its neighbour rows are read back, and every one of the 256
     cells is compared with the checkerboard it must end in (R5)."""
     words = [checker(w) for w in range(32)]              # word 10 = 0xFF, 11 = 0x00
     cyc = [Cycle("I"), Cycle("W", 11, 0xFF), Cycle("W", 10, 0x00)]
     cyc += [Cycle("R", 11 - (k % 2)) for k in range(16)]
     cyc += [Cycle("W", 11, 0x00), Cycle("W", 10, 0xFF)]
     cyc += [Cycle("R", w) for w in (10, 9, 8, 11, 12, 13)]       # toggling and repeating reads, R1
-    now = {10: 0x00, 11: 0xFF}
-    reads = []
+    now, reads = list(words), []
     for k, c in enumerate(cyc):
         if c.op == "W":
             now[c.w] = c.data
         elif c.op == "R":
-            reads.append((k, now.get(c.w, words[c.w])))
+            reads.append((k, now[c.w]))
     tend = edge_time(len(cyc))
     body = q_checks({0: reads}, "rb") + cell_flips(words, tend, "cf")
     body += ["let flips = cf", "if rb gt flips\n  let flips = rb\nend"]
