@@ -7,7 +7,7 @@ CORNER  ?= tt
 DECKS   := benches/array_rw.sp benches/read_timing.sp benches/read_mc.sp benches/half_select.sp \
            benches/wake.sp benches/standby.sp benches/read_energy.sp
 
-.PHONY: all main test pytest signoff colslice layout plot sim decks crossings cost setup clean
+.PHONY: all main test pytest signoff colslice layout plot sim decks crossings cost model setup clean
 
 # the main job: the whole array, checkerboard and inverse, both settings, at typical
 all: main
@@ -42,7 +42,7 @@ sim: setup layout
 # committed, and this target checks that they are current
 decks:
 	$(PYTHON) benches/gen/macro_benches.py
-	git diff --exit-code -- $(DECKS)
+	git diff --exit-code -- $(DECKS) benches/inc
 
 # each block's shortest bench at the crossings of the ranges (outside CI; doc/design_review.rst)
 crossings: setup layout
@@ -51,6 +51,12 @@ crossings: setup layout
 # core-minutes and peak memory of each bench of the last whole sign-off
 cost:
 	$(PYTHON) tools/cost_table.py build/signoff/tittle_ram
+
+# model/delays.svh for users: model_match's stage delays at the five corners, both settings
+model: setup layout
+	signoff sim $(CONFIG) model_match --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --at speed=0,1 \
+	    -j $(or $(CORES),2) --out build/model
+	$(PYTHON) benches/model_match.py --collect build/model/spec/model_match
 
 # installs what the targets use on a fresh machine of this kind
 setup:
