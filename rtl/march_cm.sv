@@ -1,3 +1,5 @@
+`timescale 1ns/1ps
+
 module march_cm (
     input  logic       clk, rst_n, start,
     output logic       mem_ce, mem_we, mem_speed,
