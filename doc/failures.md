@@ -160,3 +160,21 @@ Each failure met while designing, with its cause and its fix, block by block.
 - **Diffusion contacts centred in an end section sat 0.05 um from the gate** (licon.11: 0.055).
   Cause: an end section is 0.27 um wide, an inner one 0.28. Fix: an end contact is placed 0.055 um
   from its gate.
+
+## The March C- engine and its bench (bist_sim)
+- **$isunknown read 1 on known values.** Cause: Icarus 13 gives $isunknown of a concatenation
+  wrongly ({a, b} with a = 1 and b = 0 read 1 in a five-line case; tb_march's check of the
+  engine's outputs counted 49 edges whose every bit printed 0 or 1). Fix: the bench tests a
+  reduction XOR against 1'bx, and $isunknown only ever takes one vector.
+- **The reset test passed outputs that were X until the first clock edge.** Cause: rst_n
+  declared with the value 0 gives no falling edge at time zero, so the async reset never fired.
+  Fix: rst_n starts unknown and is driven to 0 at time zero; the check 1 ns later fails an
+  engine whose reset waits for a clock.
+- **The corner would not reach the model.** Cause: Icarus binds no parameter (only a literal)
+  into the model's `parameter string CORNER`. Fix: the corner comes in as a define,
+  `-DCORNER='"ss_hot"'`.
+- **A force on the model's word 13 did not compile.** Cause: Icarus forces no word of an
+  unpacked array. Fix: the bench clears bit 2 again on every change of word 13.
+- **An engine that launched at the rising edge passed tb_march** (the model only printed its
+  hold warnings). Fix: the bench counts every pin change within 0.5 ns of a CLK rise, and
+  tb/bist_sim.sh counts the model's warnings as failures too.
