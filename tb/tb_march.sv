@@ -83,6 +83,8 @@ module tb_march;
 
     // ---- watch the macro's pins ----
     bit         watch = 0;      // compare with the reference
+    bit         free = 0;       // the run cut by a reset
+    int         stray = 0;      // accesses outside a run
     int         idx;            // accesses seen
     int         nrd [2][2], nwr [2][2], ndown [2][2], nup [2][2];   // [speed][background]
     int         seq_miss, q_miss, late_slow;
@@ -107,6 +109,7 @@ module tb_march;
         prev_rd = 1'b0;
         if (sp_moved && ce !== 1'b0) miss("SPEED moved in the cycle before an access");
         sp_moved = 1'b0;
+        if (!watch && !free && ce !== 1'b0) stray++;
         if (watch && ce === 1'b1) begin
             if (idx < NACC) begin
                 if (we !== r_we[idx] || a !== r_a[idx] || speed !== r_sp[idx]
@@ -212,6 +215,7 @@ module tb_march;
         if (q_miss) miss($sformatf("good: %0d reads of Q off the written word", q_miss));
 
         // reset in the middle of a run, away from the edges
+        free = 1;
         @(posedge clk); #1 start = 1'b1;
         @(posedge clk); #1 start = 1'b0;
         repeat (400) @(posedge clk);
@@ -222,6 +226,7 @@ module tb_march;
         @(negedge clk); #2 rst_n = 1'b1;
         repeat (5) @(posedge clk);
         #1 check_reset("mid-run, released");
+        free = 0;
 
         // a broken macro: word 13 bit 2 stuck at 0
         stick(1'b1);
@@ -233,6 +238,7 @@ module tb_march;
         stick(1'b0);
 
         if (xz) miss($sformatf("%0d clock edges with an unknown engine output", xz));
+        if (stray) miss($sformatf("%0d accesses outside a run", stray));
         if (pin_t) miss($sformatf("%0d pin changes within 0.5 ns of a CLK rise", pin_t));
         $display("failures = %0d", failures);
         $finish;

@@ -163,7 +163,7 @@ Each failure met while designing, with its cause and its fix, block by block.
 
 ## The March C- engine and its bench (bist_sim)
 - **$isunknown read 1 on known values.** Cause: Icarus 13 gives $isunknown of a concatenation
-  wrongly ({a, b} with a = 1 and b = 0 read 1 in a five-line case; tb_march's check of the
+  wrongly ({a, b} with a = 1 and b = 0 read 1 in a small case; tb_march's check of the
   engine's outputs counted 49 edges whose every bit printed 0 or 1). Fix: the bench tests a
   reduction XOR against 1'bx, and $isunknown only ever takes one vector.
 - **The reset test passed outputs that were X until the first clock edge.** Cause: rst_n
