@@ -1,4 +1,4 @@
-* tr_cell: 6T SRAM bit cell of tittle-ram. Ports: BL BLB WL VDDA VSS
+* tr_cell: 6T SRAM bit cell of tittle-ram.
 * Q is driven onto BL through XAL, QB onto BLB through XAR; a stored 1 is V(Q) high.
 * Strength order: pull-down > access > pull-up.
 *   cell ratio    (W/L)PD / (W/L)AX = 6.5 / 2.75 = 2.36  (>= 2: read SNM with WL on, BL = BLB = VDD)

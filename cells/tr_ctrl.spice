@@ -1,6 +1,4 @@
 * tr_ctrl: input flops, gated clock, access sequencing and sleep entry of tittle-ram.
-* Ports: CLK CE WE A0..A4 D0..D7 SLEEP WLEN DONE | RA0..3 RAB0..3 SEL SELB WR WEN DIN0..7
-*        PRE_B GO SLPI VDD VSS
 *
 * Every sampled input goes to a static transmission-gate master-slave flop (no
 * dynamic node: both latches close their loop with a clocked inverter) on one

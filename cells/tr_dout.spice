@@ -1,4 +1,4 @@
-* tr_dout: Q driver of one bit. Ports: DOUT DOUTB Q VDD VSS
+* tr_dout: Q driver of one bit.
 * Q = not DOUTB: one inverting stage from the latch side that moves second (two gate delays to Q
 * either way) rather than two stages from DOUT (three to four), and Q holds with the SR latch in
 * tr_sa. DOUT is not loaded here: a dummy gate on it for symmetry cost energy each read and

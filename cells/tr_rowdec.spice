@@ -1,5 +1,4 @@
 * tr_rowdec: static row decoder, 16 wordline drivers and the DECRDY replica path.
-* Ports: RA0..RA3 RAB0..RAB3 GO WLEN WL0..WL15 DECRDY VDD VSS
 *
 * Row r is selected when {RA3,RA2,RA1,RA0} = r. Two 2:4 predecoders (NAND2 + inverter) make
 * PA0..PA3 from RA1:RA0 and PB0..PB3 from RA3:RA2 (active high). WLEN is gated into the PA

@@ -1,5 +1,5 @@
 * tr_sa: untrimmed StrongARM latch sense amplifier with DL/DLB precharge-equalize and an SR
-* (NAND) output latch. Ports: DL DLB SAE PRE_B DOUT DOUTB VDD VSS
+* (NAND) output latch.
 *
 * SAE low : X1, X2, SN, SP precharged to VDD, tail off; the SR latch sees 1/1 and holds DOUT.
 * SAE high: the tail fires; the input of the higher data line pulls its X node down faster, the

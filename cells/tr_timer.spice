@@ -1,5 +1,4 @@
 * tr_timer: bias mirror and current-starved delay chain of tittle-ram.
-* Ports: IBIAS SLEEP GO DECRDY SPEED WR WLEN SAE DONE VDD VSS
 *
 * IBIAS takes 20 uA from the bench mirror into an NMOS diode (NB). An NMOS leg
 * of a quarter of it (5 uA, DR8) feeds a PMOS diode (PB). NB starves the

@@ -5,7 +5,6 @@
 * apportion the energy of an access (VDDC control flops and clock, VDDT timer, VDDR row decoder
 * and wordlines, VDDB columns, sense amplifiers and write drivers, VDDQ output drivers); the
 * macro tittle_ram joins them into its one periphery pin VDD. VDDA is the array rail.
-* Pins: CLK CE WE A[4:0] D[7:0] Q[7:0] SPEED SLEEP IBIAS VDD VDDA VSS (architecture, Pins).
 * Estimated wire loads on the global lines, 0.2 fF per um: the array is 16 columns of ~5.4 um
 * plus ~16 um of periphery wide (~100 um).
 .subckt tittle_ram_split CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 SPEED SLEEP IBIAS VDDC VDDT VDDR VDDB VDDQ VDDA VSS
