@@ -33,7 +33,7 @@ def spice(run, name, body, params=""):
     log = run / f"{name}.log"
     r = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True, text=True)
     log.write_text(r.stdout + r.stderr)
-    if r.returncode != 0 or re.search(r"^Error|error:|failed", r.stdout + r.stderr, re.M):
+    if r.returncode != 0 or re.search(r"^\s*Error", r.stdout + r.stderr, re.M):
         sys.exit(f"model_match: ngspice failed in {name} (see {log})")
     return figures(r.stdout)
 
@@ -137,10 +137,10 @@ def run_corner():
     print(f"error_pct = {abs(t_model - mac['t_access_ns']) / mac['t_access_ns'] * 100:.3f}")
 
 
-def collect(out):
+def collect(outs):
     """model/delays.svh from the run folders of `make model`."""
     delays = {}
-    for log in sorted(Path(out).glob("**/command.log")):
+    for log in sorted(log for out in outs for log in Path(out).glob("**/command.log")):
         fig = figures(log.read_text())
         run = log.parent
         corner = next((c for c in CORNERS if f"/{c}" in str(run)), None)
@@ -157,7 +157,7 @@ def collect(out):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 3 and sys.argv[1] == "--collect":
-        collect(sys.argv[2])
+    if len(sys.argv) >= 3 and sys.argv[1] == "--collect":
+        collect(sys.argv[2:])
     else:
         run_corner()

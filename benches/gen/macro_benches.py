@@ -520,7 +520,9 @@ def read_energy():
     """Ten reads alternating between two words of complementary data (0x55 at word 0, 0xAA at
     word 31, whose addresses are complementary too), so every Q and every address bit toggles;
     the energy of the last eight, from every supply and the IBIAS pin, over eight whole cycles.
-    Supplies are split by block (tittle_ram_split) to print the shares (DR8)."""
+    Supplies are split by block (tittle_ram_split) to print the shares (DR8). Then nine writes
+    alternating between the same two words, each flipping all eight cells of its word, and the
+    energy of the last eight (for the datasheet; no row)."""
     words = [checker(w) for w in range(32)]
     words[0], words[31] = 0x55, 0xAA
     cyc = [Cycle("I")] + [Cycle("R", 0 if k % 2 == 0 else 31) for k in range(10)]
@@ -528,25 +530,45 @@ def read_energy():
     # 0x00 (words 30, 28), so that a dead even data line shows whether its SA holds Q, flips it
     # or settles to a fixed level
     cyc += [Cycle("R", w) for w in (0, 0, 30, 28)]
-    reads = [(k, words[c.w]) for k, c in enumerate(cyc) if c.op == "R"]
+    # writes: word 0 <- 0xAA, word 31 <- 0x55, word 0 <- 0x55, ...; read both back
+    wr0 = len(cyc)
+    for k in range(9):
+        w = 0 if k % 2 == 0 else 31
+        cyc.append(Cycle("W", w, (0xAA if (k // 2) % 2 == 0 else 0x55) ^ (0xFF if w else 0)))
+    final = {c.w: c.data for c in cyc if c.op == "W"}
+    cyc += [Cycle("R", 0), Cycle("R", 31)]
+    mem = dict(enumerate(words))
+    reads = []
+    for k, c in enumerate(cyc):
+        if c.op == "W":
+            mem[c.w] = c.data
+        elif c.op == "R":
+            reads.append((k, mem[c.w]))
+    assert mem[0] == final[0] and mem[31] == final[31]
     ta, tb = edge_time(3) - 1.0, edge_time(11) - 1.0
-    win = f"from={ta:.3f}n to={tb:.3f}n"
+    wa, wb = edge_time(wr0 + 1) - 1.0, edge_time(wr0 + 9) - 1.0
     body = ["let vh = v(vdd)[0] / 2", "let vs = v(vdd)[0]", "let pib = v(ibias) * i(vibm)"]
-    for r in RAILS + ["vdda"]:
-        src = r if r == "vdda" else "v" + r          # the sources are VVDDC ... and VDDA
-        body.append(f"meas tran q_{r} integ i({src}) {win}")
-    body.append(f"meas tran e_pin integ pib {win}")
+    for tag, a, b in (("", ta, tb), ("w_", wa, wb)):
+        win = f"from={a:.3f}n to={b:.3f}n"
+        for r in RAILS + ["vdda"]:
+            src = r if r == "vdda" else "v" + r          # the sources are VVDDC ... and VDDA
+            body.append(f"meas tran {tag}q_{r} integ i({src}) {win}")
+        body.append(f"meas tran {tag}e_pin integ pib {win}")
     body += q_checks({0: reads}, "errs")
     shares = [("e_ctrl_pj", "-q_vddc * vs"), ("e_timer_pj", "-q_vddt * vs + e_pin"),
               ("e_decoder_pj", "-q_vddr * vs"), ("e_columns_pj", "-q_vddb * vs"),
               ("e_q_pj", "-q_vddq * vs"), ("e_array_pj", "-q_vdda * v(vdda)[0]")]
     body += [f"let {n} = ({e}) * 1e12 / 8" for n, e in shares]
+    wsum = " + ".join(f"-w_q_{r} * vs" for r in RAILS) + " - w_q_vdda * v(vdda)[0] + w_e_pin"
     body += figures([("e_read_pj", " + ".join(n for n, _ in shares))] +
-                    [(n, n) for n, _ in shares] + [("read_errors", "errs")])
+                    [(n, n) for n, _ in shares] + [("read_errors", "errs"),
+                    ("e_write_pj", f"({wsum}) * 1e12 / 8")])
     about = ("* read_energy: energy per FAST read at tt, mean of 8 reads of alternating complementary\n"
              "* words, from all supplies and the IBIAS pin, with its shares by block (DR8): control\n"
              "* flops and clock, timer with its reference pin, row decoder and wordlines, columns\n"
-             "* (bitlines, data lines, sense amplifiers, write drivers), Q drivers, array rail.")
+             "* (bitlines, data lines, sense amplifiers, write drivers), Q drivers, array rail.\n"
+             "* Then e_write_pj, the mean of 8 writes that flip every cell of their word\n"
+             "* (datasheet), and the written words read back (read_errors counts every read).")
     return deck("tittle-ram read_energy", about, {0: cyc}, False, {0: words}, body,
                 [f"v(q{b})" for b in range(8)] + [f"i(v{r})" for r in RAILS] + ["i(vdda)"] +
                 ["i(vibm)", "v(ibias)", "v(vdda)"], split=True)
