@@ -178,3 +178,15 @@ Each failure met while designing, with its cause and its fix, block by block.
 - **An engine that launched at the rising edge passed tb_march** (the model only printed its
   hold warnings). Fix: the bench counts every pin change within 0.5 ns of a CLK rise, and
   tb/bist_sim.sh counts the model's warnings as failures too.
+
+## The timed model and model_match
+- **The model's delays read -1 for every corner** (in a first Icarus run). Cause: Icarus 13
+  compares a `string` argument wrongly in a `case` on a concatenation of strings, and printed
+  operand-width errors from vvp. Fix: delays.svh looks a stage up with one `if` a corner on the
+  corner's name and picks the setting with `?:`.
+- **model_match stopped at ss_hot on a warning.** Cause: its check for a failed ngspice run
+  also matched "Dynamic gmin stepping failed", a warning after which true gmin stepping found
+  the operating point. Fix: only a line that starts with "Error" (or a missing figure, or a
+  non-zero exit) fails a stage.
+- **The model's write of a word with WE unknown stored D.** Cause: the first draft made the word
+  X only with an unknown address. Fix: an unknown WE writes X into the addressed word.
