@@ -7,7 +7,7 @@ CORNER  ?= tt
 DECKS   := benches/array_rw.sp benches/read_timing.sp benches/read_mc.sp benches/half_select.sp \
            benches/wake.sp benches/standby.sp benches/read_energy.sp
 
-.PHONY: all main test pytest signoff colslice layout plot sim decks crossings cost setup clean
+.PHONY: all main test pytest signoff colslice layout plot sim decks crossings cost setup clean flow
 
 # the main job: the whole array, checkerboard and inverse, both settings, at typical
 all: main
@@ -51,6 +51,10 @@ crossings: setup layout
 # core-minutes and peak memory of each bench of the last whole sign-off
 cost:
 	$(PYTHON) tools/cost_table.py build/signoff/tittle_ram
+
+# the March C- engine through the stock flow on sky130hd, timed at its slow and fast corners
+flow:
+	bash flow/run.sh
 
 # installs what the targets use on a fresh machine of this kind
 setup:

@@ -106,10 +106,17 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
      - the 0.5 ns input hold was never tested
      - high
      - array_rw holds every input valid only 0.5 ns either side of its edge; ctrl_timer the same
-       on the flops alone. Not built yet: the self-test engine's flow must constrain its outputs
-       to the macro's pins with the same setup and hold (pending: ``bist_flow``)
-     - locked ``bit_errors`` (20 runs); row ``ctrl_capture``
-     - met (CI) for the macro: 0 bit errors in all 20 locked runs, ctrl_capture 0; the engine's half not built yet
+       on the flops alone. The self-test engine's SDC (flow/march_cm.sdc) puts 0.5 ns of setup
+       (-max 0.5) and of hold (-min -0.5) on mem_a, mem_d, mem_we, mem_ce and mem_speed at the
+       macro's CLK rise, and mem_q from 1.0 to 4.0 ns after it; the flow repairs to that
+     - locked ``bit_errors`` (20 runs); row ``ctrl_capture``; locked rows ``bist_setup_slack``,
+       ``bist_hold_slack``, ``bist_drc`` and row ``bist_ports_timed`` (bench ``bist_flow``);
+       planted fault ``macro_pins_untimed`` (the two pin constraints removed) against
+       ``bist_ports_timed``
+     - met (CI) for the macro: 0 bit errors in all 20 locked runs, ctrl_capture 0. Engine met
+       (sim, bist_flow at tt): setup slack 0.383 ns (ss_n40C_1v60), hold 0.220 ns
+       (ff_100C_1v95), at the macro's pins 1.79 ns setup and 1.13 ns hold, 0 untimed ports,
+       0 DRC violations
    * - R1
      - patterns 0 and 1 read in address order: 16 of 32 expected words equal the one before, so
        a read that never fires passes with Q held

@@ -160,3 +160,11 @@ Each failure met while designing, with its cause and its fix, block by block.
 - **Diffusion contacts centred in an end section sat 0.05 um from the gate** (licon.11: 0.055).
   Cause: an end section is 0.27 um wide, an inner one 0.28. Fix: an end contact is placed 0.055 um
   from its gate.
+
+## The March C- engine's flow (bist_flow)
+- **Setup was timed at the wrong slow corner.** The first flow took the hot slow Liberty
+  (ss_100C_1v60) as "slow". At 1.6 V the cells are slower cold: on one layout of the engine, the
+  half-cycle path from the sequencer's element count to the falling-edge mem_d flops had 0.83 ns
+  of setup slack at ss_100C_1v60 and 0.29 ns at ss_n40C_1v60. Fix: the flow repairs at
+  ss_n40C_1v60, and run.sh times setup at both ends of the range (hold likewise on both fast
+  Liberty files) and prints the lesser.
