@@ -40,7 +40,8 @@ marks a figure whose bench holds the extracted slices, "schematic" one that hold
 | half-select flips (the odd word written first, 16 reads, writes back) | 0 | 0 | every corner, both settings | extracted | met |
 | the same with every device under a mismatch draw (R5) | 0 | 0 | fs_hot, SAFE, 4 samples | extracted | met |
 | stretch: zero errors in SAFE at 1.45 V, 0 and 70 C | 0 | 0 | ss_hot | extracted | met |
-| model error, March C- failures, BIST slack and DRC | locked | not built | | | pending (not built yet) |
+| model error, March C- failures | locked | not built | | | pending (not built yet) |
+| March C- engine on sky130hd, 10 ns: setup / hold slack / DRC violations | >= 0 / >= 0 ns / 0 | 0.383 ns (ss_n40C_1v60) / 0.220 ns (ff_100C_1v95) / 0 | the cells' slow and fast Liberty, 5 % derate | routed, RC extracted | met (sim bist_flow) |
 | own: wl_race (DR7) / at 1.45 V | >= 0.1 ns | 0.356 ns (ff_hot) / 0.844 ns | every corner / ss_hot | extracted | met |
 | own: dl_hold (DR5) | >= 50 mV | 471 mV | fs_hot | extracted | met |
 | own: read errors in read_timing, both settings (R2) | 0 | 0 | every corner | extracted | met |
@@ -93,6 +94,9 @@ The even columns' inner nets are named as in a flat extraction: a cell's nodes a
 the table is in doc/design_review.rst), `make cost` tables the last sign-off's core-minutes and
 memory by bench.
 
+`make flow` takes the March C- engine (rtl/march_cm.sv) through the kit's stock flow on sky130hd
+and times it (build/flow; about 3 minutes on 2 cores).
+
 `make sim BENCH=read_timing CORNER=ss_hot` runs one bench at one corner. On a fresh machine of
 this kind both commands install what they need (tools/setup.sh: the Python packages numpy and
 pytest, and KLayout's Python module where the machine's Python lacks it; the simulators, the
@@ -119,7 +123,9 @@ FAIL or ERROR fails CI.
 | benches/blocks/*.sp | block benches: row decoder, SA with Q driver, control with timer |
 | meas/ | SNM (largest square in the smaller lobe) and write margin, with pytest tests in tests/ |
 | signoff/ | tittle_ram.limits.toml (equal copy of the lock), tittle_ram.toml (cells, benches, own rows, faults), colslice.toml (the drawn slice alone), pending |
-| tests/faults/ | planted faults (patches) that signoff applies to a copy: rows_aliased, q_bits_shorted, mirror_grounded, even_leg_off (macro); blb_mcon_missing (slice) |
+| tests/faults/ | planted faults (patches) that signoff applies to a copy: rows_aliased, q_bits_shorted, mirror_grounded, even_leg_off (macro); blb_mcon_missing (slice); macro_pins_untimed (the engine's SDC) |
+| rtl/march_cm.sv | the March C- self-test engine |
+| flow/ | the engine's stock-flow configuration (config.mk), its SDC with the macro's pin setup and hold, run.sh (bench bist_flow), its timing and power scripts |
 | tools/ | setup.sh (what the targets install), crossings.sh (`make crossings`), cost_table.py (`make cost`) |
 | doc/design_review.rst | the review findings and the run or row that shows each closed, the crossings, CI's cost |
 | doc/failures.md | each design failure met, with its cause and fix |

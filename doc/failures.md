@@ -168,3 +168,7 @@ Each failure met while designing, with its cause and its fix, block by block.
   of setup slack at ss_100C_1v60 and 0.29 ns at ss_n40C_1v60. Fix: the flow repairs at
   ss_n40C_1v60, and run.sh times setup at both ends of the range (hold likewise on both fast
   Liberty files) and prints the lesser.
+- **The slack rows could not see the macro's pins left out of the SDC.** Cause: OpenSTA gives an
+  unconstrained port no slack, so the worst slack stays positive: with both pin constraints
+  removed, setup and hold came out at the same 0.383 and 0.220 ns. Fix: sta.tcl counts the ports
+  untimed in each check (row bist_ports_timed); the planted fault macro_pins_untimed gives 16.
