@@ -190,3 +190,15 @@ Each failure met while designing, with its cause and its fix, block by block.
   non-zero exit) fails a stage.
 - **The model's write of a word with WE unknown stored D.** Cause: the first draft made the word
   X only with an unknown address. Fix: an unknown WE writes X into the addressed word.
+
+## The March C- engine's flow (bist_flow)
+- **Setup was timed at the wrong slow corner.** The first flow took the hot slow Liberty
+  (ss_100C_1v60) as "slow". At 1.6 V the cells are slower cold: on one layout of the engine, the
+  half-cycle path from the sequencer's element count to the falling-edge mem_d flops had 0.83 ns
+  of setup slack at ss_100C_1v60 and 0.29 ns at ss_n40C_1v60. Fix: the flow repairs at
+  ss_n40C_1v60, and run.sh times setup at both ends of the range (hold likewise on both fast
+  Liberty files) and prints the lesser.
+- **The slack rows could not see the macro's pins left out of the SDC.** Cause: OpenSTA gives an
+  unconstrained port no slack, so the worst slack stays positive: with both pin constraints
+  removed, setup and hold came out at the same 0.383 and 0.220 ns. Fix: sta.tcl counts the ports
+  untimed in each check (row bist_ports_timed); the planted fault macro_pins_untimed gives 16.
