@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
 # Installs what the make targets use on a fresh machine of this kind, and fails loudly when a
-# tool that the project cannot install itself (the simulators, the kit, signoff) is missing.
+# tool that the project cannot install itself (the simulators, the kit, the flow, signoff) is missing.
 set -euo pipefail
 missing=()
-for tool in signoff ngspice magic netgen klayout yosys iverilog; do
+for tool in signoff ngspice magic netgen klayout yosys iverilog vvp openroad sta; do
     command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || missing+=("sky130A under PDK_ROOT")
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || missing+=("OpenROAD-flow-scripts under FLOW_HOME")
 if [ ${#missing[@]} -gt 0 ]; then
     echo "setup: missing on this machine: ${missing[*]}" >&2
     exit 1
