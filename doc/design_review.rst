@@ -43,8 +43,12 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
      - the checkerboard cannot see rows that alias within a parity or data bits that short
      - high
      - array_rw pattern 2: address-unique words, writes and reads of opposite data back to back
-     - row ``address_pattern`` (tt, ss_hot); planted faults ``rows_aliased``, ``q_bits_shorted``
-     - met (CI): 0 bits at tt and ss_hot; faults rows_aliased caught (address_pattern) and q_bits_shorted caught (read_energy_errors)
+     - row ``address_pattern`` (tt, ss_hot); row ``decode_errors`` (the decoder through all 16
+       addresses, every corner); planted faults ``rows_aliased`` (now against decode_errors, a
+       short bench), ``q_bits_shorted``
+     - met (CI of 909ab4b): 0 bits at tt and ss_hot; rows_aliased caught by address_pattern
+       there, q_bits_shorted by read_energy_errors; decode_errors 0 at tt and rows_aliased
+       caught by it (sim, a patched copy)
    * - DR5
      - precharge timed from WL fall shorts DL/DLB while the StrongARM decides
      - high
