@@ -1,6 +1,5 @@
-* tr_colslice: the drawn even column of one bit (layout/tr_colslice.py): 16 tr_cell, the
-* precharge, one mux leg, the write driver and the sense amplifier. The layout's schematic, a
-* listed cell: benches simulate its extraction, which brings its own wire loads.
+* tr_colslice: the drawn even column of one bit, the layout's schematic (a listed cell)
+* benches simulate its extraction, which brings its own wire loads
 .subckt tr_colslice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL BLB DL DLB SEL SELB PRE_B WEN DIN SAE DOUT DOUTB VDD VDDA VSS
 XC0 BL BLB WL0 VDDA VSS tr_cell
 XC1 BL BLB WL1 VDDA VSS tr_cell
