@@ -1,9 +1,7 @@
-* tr_column: one column of the array: 16 tr_cell, the precharge and one mux leg.
-* Netlist of a level (included by the decks, never a listed cell). BL and BLB are ports.
-* Wire loads, estimated at 0.2 fF per um of wire (plan, Wire loads): the bitlines run the
-* column's height (16 cells of cellh um) and each wordline crosses the column's width (cellw um).
-* wire = 0 drops them (a drawn, extracted slice brings its own).
-* Cell pitch: {cellw} x {cellh} um, the drawn tr_cell (layout/tr_colslice.py, 8.2 um2).
+* tr_column: one column of the array, 16 tr_cell, the precharge and one mux leg
+* a level: included by the decks, never a listed cell
+* wire loads at 0.2 fF/um; wire = 0 drops them (an extracted slice brings its own)
+* cellw x cellh: the drawn tr_cell pitch, 8.2 um2
 .subckt tr_column BL BLB DL DLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SELB VDD VDDA VSS wire=1 cellw=5.84 cellh=1.4
 XC0 BL BLB WL0 VDDA VSS tr_cell
 XC1 BL BLB WL1 VDDA VSS tr_cell
