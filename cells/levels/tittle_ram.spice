@@ -1,12 +1,8 @@
-* tittle_ram: the 32 x 8 6T SRAM macro (16 rows x 16 columns, 2:1 column mux).
-* Netlist of the top level (included by the decks, never a listed cell).
-*
-* tittle_ram_split is the macro with its periphery supply split by block, so that a bench can
-* apportion the energy of an access (VDDC control flops and clock, VDDT timer, VDDR row decoder
-* and wordlines, VDDB columns, sense amplifiers and write drivers, VDDQ output drivers); the
-* macro tittle_ram joins them into its one periphery pin VDD. VDDA is the array rail.
-* Estimated wire loads on the global lines, 0.2 fF per um: the array is 16 columns of ~5.4 um
-* plus ~16 um of periphery wide (~100 um).
+* tittle_ram: the 32 x 8 6T SRAM macro, 16 rows x 16 columns, 2:1 column mux
+* top level: included by the decks, never a listed cell
+* split supplies, for energy by block: VDDC ctrl, VDDT timer, VDDR decoder and wordlines,
+* VDDB columns, VDDQ Q drivers; tittle_ram joins them into VDD
+* wire loads at 0.2 fF/um; the array is ~100 um wide
 .subckt tittle_ram_split CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 SPEED SLEEP IBIAS VDDC VDDT VDDR VDDB VDDQ VDDA VSS
 XCTRL CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP WLEN DONE RA0 RA1 RA2 RA3 RAB0 RAB1 RAB2 RAB3 SEL SELB WR WEN DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 PRE_B GO SLPI VDDC VSS tr_ctrl
 XTIM IBIAS SLPI GO DECRDY SPEED WR WLEN SAE DONE VDDT VSS tr_timer
