@@ -1,28 +1,9 @@
-* tr_rowdec: static row decoder, 16 wordline drivers and the DECRDY replica path.
-*
-* Row r is selected when {RA3,RA2,RA1,RA0} = r. Two 2:4 predecoders (NAND2 + inverter) make
-* PA0..PA3 from RA1:RA0 and PB0..PB3 from RA3:RA2 (active high). WLEN is gated into the PA
-* lines at the predecoder, PAG(i) = PA(i) AND WLEN, so that WLEN drives four gates, not 16, and
-* only one PAG line moves in an access. Row r = 4*j + i has WL(r) = PAG(i) AND PB(j): a NAND2
-* and an inverting WL driver. A PA line runs only to its gating NAND2 (a short stub); the PB
-* lines and the PAG lines run along the 16 rows.
-* DECRDY (DR7): GO, launched by the same clock edge as RA/RAB, runs through a copy of the slowest
-* predecode path (a PB line: the same NAND2 with both inputs switching, the same line driver, the
-* same four row-gate loads and wire), then NAND2(PR, GO) and an inverter of margin. DECRDY so
-* rises after every PA/PB line has settled, tracking corner and supply, and falls two gates
-* after GO. The PA path (a light stub) settles before the PB path that the replica copies.
-*
-* Standby (WLEN = 0, all WL = 0, GO = 0, RA/RAB held): every PMOS that is then off with VDD across
-* it is at L = 0.2 um (predecoder NAND2 and line drivers hold any address; PAG drivers; WL
-* drivers; the DECRDY inverter): 1.15 nA/um off at ff_hot (206 at L = 0.15, 0.007 at 0.3), 2/3
-* of the width of an L = 0.3 device for the same drive and less than half its gate load. The
-* gating NAND2 and row NAND2 outputs are all high in standby, so their PMOS see Vds = 0 and
-* stay short. Wire estimates: a PB or PAG line runs along 16 rows (~70 um at 0.2 fF/um): 15 fF,
-* written here as a capacitor on each such line and on the replica line alike; a PA stub 1 fF.
-* Sizes in um. Diffusion 0.29 um per side: ad = as = 0.29*w, pd = ps = 2*(w + 0.29).
+* tr_rowdec: static row decoder, 16 wordline drivers and the DECRDY replica path
+* WLEN is gated into the PA lines (PAG = PA.WLEN): four gates on WLEN, one PAG line moves.
+* PMOS L 0.2 where off with VDD across in standby; NAND2 outputs high in standby keep 0.15.
+* wire: PB and PAG lines ~70 um along 16 rows, 15 fF; PA stubs 1 fF
 
-* Predecoder NAND2, driving one line driver's gate (~8 fF). Both inputs switch together on
-* 0 -> 15: the 2-stack gets 1.5 um for that edge. A flop output sees two of these (~8 fF).
+* predecoder NAND2, ~8 fF load; NMOS 1.5: both inputs switch on 0 -> 15
 .subckt tr_rowdec_nand2 A B Y VDD VSS
 XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -30,21 +11,20 @@ XN1 Y A N1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps
 XN2 N1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends tr_rowdec_nand2
 
-* PB line driver: 4 row NAND2 inputs (~6 fF each) + 15 fF wire = ~40 fF; settles before WLEN.
+* PB line driver: ~40 fF (4 row NAND2, wire); settles before WLEN
 .subckt tr_rowdec_lined A Y VDD VSS
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.2 ad=0.783 as=0.783 pd=5.98 ps=5.98
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends tr_rowdec_lined
 
-* PA stub driver: one gating NAND2 input (~3 fF) next to it.
+* PA stub driver: one gating NAND2, ~3 fF
 .subckt tr_rowdec_stubd A Y VDD VSS
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends tr_rowdec_stubd
 
-* Gating NAND2: PAGB = /(PA.WLEN), into the PAG driver (~14 fF). WLEN on top of the stack
-* (arrives last). PMOS on WLEN as strong as the stack, so that PAG falls, and the WL with it, as
-* fast as it rose: the two edges of a FAST read's wordline pulse take the same path.
+* gating NAND2: PAGB = /(PA.WLEN), ~14 fF; WLEN on top (last)
+* PMOS on WLEN as strong as the stack: both edges of a FAST wordline pulse take one path
 .subckt tr_rowdec_gate PA WLEN Y VDD VSS
 XP1 Y PA   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP2 Y WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -52,15 +32,15 @@ XN2 Y WLEN N1 VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 XN1 N1 PA VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends tr_rowdec_gate
 
-* PAG driver: 4 row NAND2 inputs (~8 fF each) + 15 fF wire = ~50 fF, on the WLEN path both ways.
+* PAG driver: ~50 fF (4 row NAND2, wire), on the WLEN path both ways
 .subckt tr_rowdec_pagd A Y VDD VSS
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends tr_rowdec_pagd
 
-* Row gate NAND2: PB at the bottom (settles before WLEN), PAG on top (the timed input). NMOS 3 um
-* pull the driver gate (~35 fF) down (4 um bought sf_cold's WL rise only 1 ps). PMOS on PAG 2.5 um: the WL falling edge ends a FAST read's wordline pulse, so it is made as
-* fast as the rising one. PAG and PB each see 4 of these.
+* row NAND2: PB at the bottom (early), PAG on top (timed)
+* NMOS 3: ~35 fF driver gate (4 um bought 1 ps at sf_cold)
+* PMOS on PAG 2.5: the WL fall ends a FAST pulse
 .subckt tr_rowdec_nand2r PAG PB Y VDD VSS
 XP1 Y PAG VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XP2 Y PB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -68,19 +48,16 @@ XN2 Y PAG N1 VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 XN1 N1 PB VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends tr_rowdec_nand2r
 
-* One row: NAND2 and the WL driver. The driver PMOS is off in standby (WL = 0): L = 0.2 um, and
-* 16 um of it for a 10-90 % rise <= 0.15 ns into the wordline's ~68 fF (charge per rise in the
-* macro at tt: 32 access gates, their coupling to the bitlines, and wire); 11 um was sized
-* against 40 fF, and 14 um gave 0.159 ns at sf_cold (cold |Vt| on a 1.62 V supply). NMOS 4 um
-* holds WL low against the bitlines' coupling and ends the pulse.
+* one row: NAND2 and WL driver
+* PMOS 16, L 0.2: 10-90 % <= 0.15 ns into ~68 fF (14 um: 0.159 ns at sf_cold)
+* NMOS 4: holds WL low against bitline coupling
 .subckt tr_rowdec_row PAG PB WL VDD VSS
 XG PAG PB WLB VDD VSS tr_rowdec_nand2r
 XP WL WLB VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XN WL WLB VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tr_rowdec_row
 
-* Half-scale copies for the replica: every width and load halved keeps the delay and halves
-* the energy the replica burns in every access.
+* half-scale replica copies: same delay, half the energy
 .subckt tr_rowdec_nand2h A B Y VDD VSS
 XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -92,10 +69,8 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.35 l=0.2 ad=0.3915 as=0.3915 pd=3.28 
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tr_rowdec_linedh
 
-* Margin stage (DECRDY): a small NAND2 and one inverter, about 0.13 ns at ff_hot and 0.25 ns at
-* ss_hot (three inverters gave 0.21 / 0.41 ns: more than the >= 0.1 ns needs, and late WLEN).
-* In standby (GO = 0) NAND2 out = 1 and DECRDY = 0: the inverter's PMOS is off with VDD across it
-* (L = 0.2, 2 um to drive DECRDY into the timer's AND); the NAND2's PMOS are both on.
+* margin stage: ~0.13 ns at ff_hot, 0.25 at ss_hot (three inverters: 0.21 / 0.41 ns, late WLEN)
+* inverter PMOS 2 um into the timer's AND; L 0.2: off in standby
 .subckt tr_rowdec_nand2m A B Y VDD VSS
 XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -168,15 +143,14 @@ XR13 PAG1 PB3 WL13 VDD VSS tr_rowdec_row
 XR14 PAG2 PB3 WL14 VDD VSS tr_rowdec_row
 XR15 PAG3 PB3 WL15 VDD VSS tr_rowdec_row
 
-* --- DECRDY: replica of the slowest predecode path (a PB line rising, both NAND2 inputs moving) ---
-* at half scale: half the NAND2, half the line driver, two of the four row-gate loads of a PB
-* line (in the state a rising line meets: WLEN = 0, so every PAG line is low) and half its wire
+* --- DECRDY (DR7): half-scale replica of the slowest path, a PB line rising ---
+* two of four row-gate loads, PAG low as a rising line meets them; half the wire
 XNR GO GO NR VDD VSS tr_rowdec_nand2h
 XDR NR PR VDD VSS tr_rowdec_linedh
 CWR PR VSS 7.5f
 XLR0 VSS PR LR0 VDD VSS tr_rowdec_nand2r
 XLR1 VSS PR LR1 VDD VSS tr_rowdec_nand2r
-* margin: NAND2(PR, GO) so that DECRDY also falls straight after GO, then one inverter
+* margin: NAND2(PR, GO), so DECRDY falls right after GO
 XNM PR GO NM VDD VSS tr_rowdec_nand2m
 XM1 NM DECRDY VDD VSS tr_rowdec_invm
 
