@@ -1,46 +1,12 @@
-* tr_timer: bias mirror and current-starved delay chain of tittle-ram.
-*
-* IBIAS takes 20 uA from the bench mirror into an NMOS diode (NB). An NMOS leg
-* of a quarter of it (5 uA, DR8) feeds a PMOS diode (PB). NB starves the
-* pull-downs, PB the pull-ups of the chain. A chain half is a starved inverter
-* and a static inverter; only the edge that times is starved, the reset edge
-* is fast. Halves alternate: an N half (starved fall, discharges its node to
-* the next inverter's trip point Vm) and, after a polarity inverter, a P half
-* (starved rise, charges its node from 0 to Vm). With equal C/I in the two
-* halves a pair takes C*VDD/I, whatever Vm the skewed corners give.
-*
-* Bias units: every NMOS mirror device is a 0.5/0.5 unit (diode 4 units, leg 1,
-* starvers mu units, 5 uA each); every PMOS mirror device a 0.84/0.3 unit (diode
-* 1 unit at 5 uA, starvers mu units). Equal units keep the ratios at every
-* corner (a 0.5 um leg against a 2 um diode moved 4.2..5.7 uA over the corners).
-*
-* Timing (tt, block bench ctrl_timer): tap1 = GO + one N half (6 units, ~0.2 ns);
-* WLS = WLEN = tap1.DECRDY; from WLS: pair A (12+12 units) -> T_F, SAE FAST
-* ~0.4 ns after WLEN; pair B (1+1) -> T_S, SAE SAFE ~1.55 ns; pair C (3+3) ->
-* T_W, end of a write pulse ~2.0 ns. Pairs B and C start from T_F only when the
-* access is not a FAST read, so a FAST read runs pair A and pair D alone.
-* WLEN = tap1.DECRDY./kill. kill in a FAST read is WLS behind two inverters:
-* a wordline pulse of a few gate delays (~0.28 ns at the WL at tt), which
-* tracks the decoder and the cell over the corners as the reference-timed
-* chain does not; in a SAFE read kill = T_S (the wordline stays on until SAE,
-* trading access time for margin), in a write T_W. SAE = the selected tap,
-* enabled by SPEED./WR.GO (no SAE in a write). DONE = (SAE + WR.T_W) + pair D
-* (2+2) (~0.8 ns after SAE), cleared by GO. GO falling clears SAE and DONE
-* within 0.7 ns (the enables and DONE carry GO) and WLEN at once (tap1).
-* A shorter FAST pulse is not to be had: two inverters less left WLEN a runt
-* of 1.2 V that never raised a wordline (the decoder's six stages filter it),
-* and the cell's ~100 uA discharges a bitline at ~5 V/ns, so even this pulse
-* swings the unselected columns fully.
-
-* SLEEP = 1 (DR2): NB's diode is opened (gate cut from drain and pulled to
-* VSS), so no current flows into IBIAS; the 5 uA leg is then off and cut by a
-* series switch; PB goes to VDD through a PMOS of L = 0.3 um. GO is held low by
-* tr_ctrl in SLEEP, so every stage rests at its idle level, held by its fast
-* (unstarved) device. PMOS that block VDD from a node low in SLEEP have
-* L = 0.2 (1.15 nA/um off at ff_hot; 206 at L = 0.15, 0.007 at 0.3); PMOS whose
-* drain is high in SLEEP (no Vds) may be 0.15. The mirror, starving and SLEEP-switch PMOS keep 0.3.
-* Mirror lines (gate area estimate): NB 29 units, ~65 fF; PB 19 units, ~50 fF
-* (< 100 fF, DR3).
+* tr_timer: bias mirror and current-starved delay chain of tittle-ram
+* A chain half is a starved inverter and a static one; only the timed edge is starved.
+* N and P halves alternate: with equal C/I a pair takes C*VDD/I, whatever Vm the corner gives.
+* mirror units: NMOS 0.5/0.5, PMOS 0.84/0.3, 5 uA each; equal units hold the ratios at every corner
+* A FAST read's wordline pulse is WLS behind two inverters: it tracks the decoder and the cell
+* over the corners, as the reference-timed chain does not.
+* PMOS L 0.2 where they block VDD from a node low in SLEEP; mirror, starving and SLEEP-switch
+* PMOS keep 0.3.
+* mirror lines: NB 29 units ~65 fF, PB 19 units ~50 fF (< 100 fF, DR3)
 
 * ---- gates (PMOS length lp: 0.2 where the PMOS blocks VDD from a node low in SLEEP) ----
 .subckt tr_timer_inv A Y VDD VSS wn=0.42 wp=0.84 lp=0.2
@@ -64,14 +30,10 @@ XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} 
 XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends tr_timer_nand3
 
-* N half: IN rising is timed. Node a falls through the switch and the starving
-* NMOS below it (gate NB; mu units of 0.5/0.5 as the diode, 5 uA each). The
-* switch grows with mu (0.07 um a unit, 0.42 at least), so that it drops no
-* more than ~0.1 V at mu x 5 uA and the starvers stay saturated. The
-* starver's source sits on VSS, so switching kicks NB only through its small
-* gate-drain overlap (a starver at the output would kick NB through Cgs each
-* time its source drops). The reset PMOS (on when idle, so L = 0.15) restores
-* a at once. The static inverter is the whole load of a. Idle: IN = 0, a = 1.
+* N half: IN rising timed; a falls through the switch and the starver (gate NB, mu units)
+* switch 0.07 um a unit (0.42 least): ~0.1 V at mu x 5 uA, starvers stay saturated
+* starver's source on VSS: it kicks NB only through its gate-drain overlap
+* idle: IN = 0, a = 1; reset PMOS on when idle, L 0.15
 .subckt tr_timer_nhalf IN OUT NB VDD VSS mu=2 wni=0.42 wpi=0.42
 XPR  a  IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNS  a  IN x   VSS sky130_fd_pr__nfet_01v8 w={max(0.42,0.07*mu)} l=0.15 ad={0.29*max(0.42,0.07*mu)} as={0.29*max(0.42,0.07*mu)} pd={2*(max(0.42,0.07*mu)+0.29)} ps={2*(max(0.42,0.07*mu)+0.29)}
@@ -79,12 +41,10 @@ XNST x  NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m={mu} ad=0.0725 as=0.072
 XI a OUT VDD VSS tr_timer_inv wn={wni} wp={wpi} lp=0.2
 .ends tr_timer_nhalf
 
-* P half: IN falling is timed. Node a rises through the switch and the starving
-* PMOS above it (gate PB; mu units of 0.84/0.3 as the PMOS diode, 5 uA each),
-* source on VDD; the reset NMOS restores a at once. Idle: IN = 1, a = 0.
-* The switch is 0.42/0.15 a unit: one 0.84/0.3 switch under 12 units dropped
-* most of VDD - Vm, pushed the starvers into triode and let the tap follow the
-* PMOS corner (sf_cold) instead of the mirror.
+* P half: IN falling timed; a rises through the switch and the starver (gate PB, mu units)
+* switch 0.42/0.15 a unit: one 0.84/0.3 switch under 12 units pushed the starvers into
+* triode and let the tap follow sf_cold instead of the mirror.
+* idle: IN = 1, a = 0
 .subckt tr_timer_phalf IN OUT PB VDD VSS mu=2
 XPST y  PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 m={mu} ad=0.12 as=0.12 pd=1.13 ps=1.13 $ fingers share diffusions
 XPS  a  IN y   VDD sky130_fd_pr__pfet_01v8 w={0.42*mu} l=0.15 ad={0.29*0.42*mu} as={0.29*0.42*mu} pd={2*(0.42*mu+0.29)} ps={2*(0.42*mu+0.29)}
@@ -140,13 +100,13 @@ XPC2 Y C2 p2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 .ends tr_timer_aoi222
 
 .subckt tr_timer IBIAS SLEEP GO DECRDY SPEED WR WLEN SAE DONE VDD VSS
-* ---- sleep ----
+* ---- sleep (DR2): GO held low, every stage idle ----
 XISL SLEEP slb VDD VSS tr_timer_inv wn=0.42 wp=0.84 lp=0.3
-* ---- bias: the 4-unit NMOS diode sits at 0.76..0.85 V for 20 uA over the corners
-XND1  IBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reference diode: 4 units of 0.5/0.5 (5 uA each),
-XND2  IBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Vgs 0.76..0.85 V over the corners; every NMOS
-XND3  IBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror device is this unit, so the ratios hold
-XND4  IBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ at every corner (narrow-width effects cancel)
+* ---- bias: 20 uA into a 4-unit NMOS diode, 0.76..0.85 V over the corners ----
+XND1  IBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reference diode, 4 units
+XND2  IBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XND3  IBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XND4  IBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNDS  IBIAS slb NB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ diode closure, NMOS side (carries no DC)
 XPDS  IBIAS SLEEP NB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ diode closure, PMOS side (hot corners)
 XNBZ  NB SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SLEEP: NB line to VSS, diode off, pin opens
@@ -173,17 +133,18 @@ XPA wls tf NB PB VDD VSS tr_timer_pair mn=12 mp=12 $ T_F: SAE FAST, as the FAST 
 XBG  tf enfb tfgb VDD VSS tr_timer_nand2 lp=0.15 $ no SAFE or write pairs in a FAST read
 XBGI tfgb tfg VDD VSS tr_timer_inv lp=0.2
 XPB tfg ts NB PB VDD VSS tr_timer_pair mn=1 mp=1 $ T_S: SAFE ~1.55 ns after WLEN at tt
-XPC ts  tw NB PB VDD VSS tr_timer_pair mn=3 mp=3 $ T_W
+XPC ts  tw NB PB VDD VSS tr_timer_pair mn=3 mp=3 $ T_W: end of a write pulse, ~2.0 ns at tt
 * ---- SAE (read only) and the end of the WLEN pulse ----
 XSA  enf tf ens ts saeb VDD VSS tr_timer_aoi22 wn=2 wp=2
 XSAI saeb SAE VDD VSS tr_timer_inv wn=2.5 wp=6.4 lp=0.2 $ 8 sense amplifiers and wire, ~73 fF (charge per rise in the macro)
+* two inverters fewer left WLEN a 1.2 V runt that raised no wordline
 XKD1 wls kd1 VDD VSS tr_timer_inv wn=0.42 wp=0.84 lp=0.15 $ FAST wordline pulse: two gate delays
 XKD2 kd1 wlsd VDD VSS tr_timer_inv wn=0.42 wp=0.84 lp=0.2
 XKL  enf wlsd ens ts WR tw kb VDD VSS tr_timer_aoi222 wn=2 wp=2 $ kill: FAST pulse, SAFE T_S, write T_W
 * ---- DONE: END = SAE + WR.T_W, then pair D, cleared by GO ----
 XEN1 WR tw SAE endb VDD VSS tr_timer_aoi21
 XEN2 endb end VDD VSS tr_timer_inv lp=0.2
-XPD2 end dr NB PB VDD VSS tr_timer_pair mn=2 mp=2
+XPD2 end dr NB PB VDD VSS tr_timer_pair mn=2 mp=2 $ DONE ~0.8 ns after SAE at tt
 XDN  dr GO doneb VDD VSS tr_timer_nand2
 XDNI doneb DONE VDD VSS tr_timer_inv wn=0.84 wp=1.12 lp=0.2
 .ends tr_timer
