@@ -1,21 +1,8 @@
 * snm: read and hold static noise margin of one tr_cell (one mismatch sample a run)
-*
-* Method: the loop of the cell is broken at a storage node by forcing that node from an ideal
-* swept source; the other inverter then sees the swept node at its input with nothing else
-* fighting its output, so the free node traces that half-cell's transfer curve with the cell's
-* own devices and its own mismatch draw (the same instance serves both halves).
-*   right half: force Q (source VFQ through RFQ = 1 milliohm), read QB  -> curve QB = fR(Q)
-*   left half : force QB (source VFQB through RFQB = 1 milliohm), read Q -> curve Q = fL(QB)
-* The unused forcing branch is opened by altering its resistor to 1 teraohm, so no device is
-* added to or removed from the cell between the two sweeps.
-* Read condition: WL at VDD with both bitlines at VDD (the half-selected cell, the worst
-* case in the array: access devices pull the low node up). Hold: WL at 0 V, bitlines at VDD.
-* Each forced node is swept from 0 to VDDA in 324 equal steps (5 mV at 1.62 V, 6.1 mV at
-* 1.98 V); meas/snm.py interpolates the curves and finds the largest square in the smaller lobe.
-* It also prints the cell read current i_read_ua (WL = BL = BLB = VDD, Q = 0 side).
-* Files written into the run folder (two columns each: forced node, free node, volts):
-*   snm_read_r.dat  (Q, QB)     snm_read_l.dat  (QB, Q)
-*   snm_hold_r.dat  (Q, QB)     snm_hold_l.dat  (QB, Q)
+* Breaks the loop at Q, then QB, with a swept ideal source (324 steps to VDDA) and records each
+* half's transfer curve; meas/snm.py finds the largest square. Also prints i_read_ua.
+* read: WL, BL, BLB at VDD (half-selected, the worst case); hold: WL at 0
+* The unused breaker is altered to 1 teraohm: both sweeps see the same devices.
 .include $ROOT/cells/tr_cell.spice
 
 VDDA vdda 0 {vdda}
