@@ -1,10 +1,7 @@
 * sa_offset: input-referred offset of the slice's SA on its real data-line load (one sample a run)
-* A 10-step bisection (0.2 mV) on vd = DL - DLB around VDD - 0.1 V; each step sets DL and DLB through
-* switches that open 0.1 ns before SAE, so the lines float on the slice and the odd column's
-* leg as in a read, and takes the decision from SP - SN at the end (SN falls when DL wins).
-* The search runs twice, the SR latch holding a 1, then a 0. Prints sa_offset_mv (the DL - DLB
-* that reads a 1, mean of both), sa_memory_mv (half their difference) and sa_bound_hits
-* (searches that ended at the +-100 mV bound: a stuck SA).
+* 10-step bisection (0.2 mV) on DL - DLB around VDD - 0.1 V, the lines floating from 0.1 ns
+* before SAE; run with the SR latch holding 1, then 0. Prints sa_offset_mv (mean), sa_memory_mv
+* (half the difference) and sa_bound_hits (searches at the +-100 mV bound: a stuck SA).
 .include $ROOT/cells/levels/tr_column.spice
 .include $ROOT/cells/levels/tr_colslice.spice
 .param vcm = {vdd - 0.1}
