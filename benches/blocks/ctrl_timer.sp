@@ -1,19 +1,12 @@
-* tittle-ram block bench: tr_ctrl + tr_timer with the array's loads
-*
-* One run shows, at its corner: a FAST read (edge 10 ns), a write (20), an idle
-* cycle with CE = 0 (30), a SAFE read (40), a write after which SLEEP rises
-* 0.5 ns past the edge (50), standby with CLK running (60..150 ns) and stopped
-* (155..250 ns), SLEEP falling at 250 ns and the first access 20 ns later (270).
-* Every sampled input is valid only from 0.5 ns before to 0.5 ns after its edge
-* and holds its complement outside that window, so any setup or hold failure
-* shows as a wrong captured value. Times are in ns from the CLK pin's 50 %
-* crossing. The bench's own gates (DECRDY stand-in) run on a supply of their own,
-* so I(VDD) + I(VDDT) is the two blocks alone. A first CLK edge at 2 ns (CE = 0)
-* sets every flop before the measured edges.
+* ctrl_timer: block bench of tr_ctrl + tr_timer with the array's loads
+* Edges: FAST read 10 ns, write 20, idle 30, SAFE read 40, write then SLEEP 50; standby with
+* CLK running (60..150) and stopped (155..250); wake at 250, access at 270.
+* Inputs are valid only 0.5 ns either side of an edge: a setup or hold failure captures a
+* wrong value. Times in ns from the CLK pin's 50 % crossing.
 
 Vdd vdd 0 {vdd}                         $ tr_ctrl
 Vddt vddt 0 {vdd}                       $ tr_timer (split only to tell the energy apart)
-Vbn vbn 0 {vdd}
+Vbn vbn 0 {vdd}                         $ bench gates, out of the energy
 
 * 20 uA reference from a bench PMOS mirror on its own supply, mirrored 1:1 into IBIAS
 Vbsup vbsup 0 {vdd}
