@@ -1,9 +1,6 @@
 * decode: tr_rowdec through all 16 row addresses, counting wrong wordlines
-* The row address counts up 0..15 (RA bit i a square wave of 2^(i+1) x 10 ns, from flop-like
-* output inverters), one access every 10 ns from 10 ns: GO with the address, the timer's tap
-* 50 ps later, WLEN = TAP AND DECRDY behind 500 ohm, each wordline on its 4-segment RC and 68 fF
-* (as in rowdec). Prints decode_errors: accesses in which the addressed row's far end stays
-* below 90 % of VDD, or any other row's wordline passes 50 %.
+* one access every 10 ns; WLEN = TAP AND DECRDY behind 500 ohm; each WL on 4 RC segments, 68 fF
+* decode_errors: addressed row's far end below 90 % of VDD, or any other WL above 50 %
 
 .subckt flopout A Y VDD VSS
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
