@@ -1,20 +1,7 @@
 * rowdec: block bench of tr_rowdec (address race, WL edge, runt on the old row, standby)
-* RA/RAB/GO come from flop-like output inverters (1.5/0.75 um) on their own supply, driven by
-* 100 ps PWL edges; GO is launched with RA. Access 1 at 2 ns changes the address 15 -> 0, access 2
-* at 12 ns changes it 0 -> 15. In each, the timer's tap (TAP) rises 50 ps after the clock, before
-* the decoder can have settled, so WLEN = TAP AND DECRDY waits for DECRDY alone: the worst race.
-* WLEN is that ideal AND behind 500 ohm (a timer output stage) into the four gating NAND2.
-* TAP falls at +1.5 ns, GO at +2.5 ns. Each WL carries 4 RC segments of 50 ohm and 17 fF: the
-* 68 fF is the charge per rise over VDD into a wordline of the macro at tt (read_energy's
-* reads: 32 access gates with their coupling to the bitlines, and 16 columns of wire).
-* From 25 ns nothing moves (standby).
-* Prints: wl_race_ns (least of t(DECRDY 50 % rise) - t(last PA/PB 50 % crossing) over both
-* changes), wl_rise_ns (10-90 % at the far end of the new row, worst), old_wl_max_mv (highest
-* level of the old row's WL, either end, during the change), other_wl_max_mv (highest level of
-* any unselected WL during both accesses), t_go_pa_ns (GO 50 % to the last PA/PB 50 %),
-* t_go_decrdy_ns, t_decrdy_fall_ns (GO fall to DECRDY
-* fall), t_wlen_wl_ns (WLEN 50 % to far-end WL 50 %), i_standby_ua (decoder supply, 40-60 ns),
-* c_wlen_ff (charge into the WLEN pin over its rise / VDD: the load the timer drives).
+* Address 15 -> 0 at 2 ns, 0 -> 15 at 12 ns, from flop-like inverters with GO. TAP rises 50 ps
+* after the edge, so WLEN = TAP AND DECRDY (ideal, behind 500 ohm) waits on DECRDY alone: the
+* worst race. Each WL: 4 RC segments, 68 fF (charge per rise in the macro at tt). Standby from 25 ns.
 
 .subckt flopout A Y VDD VSS
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -35,8 +22,7 @@ C4 FAR 0 17f
 VDEC vdec 0 {vdd}
 VDRV vdrv 0 {vdd}
 
-* flop inputs (inverted: the output inverter turns them round). Address 15 until 2 ns, 0 until
-* 12 ns, then 15. "hi" rows are the RA bits, "lo" the RAB bits.
+* flop inputs, inverted; ahi: RA bits, alo: RAB bits
 .param t1 = 2n t2 = 12n tr = 0.1n
 Vahi ahi 0 pwl(0 0 {t1} 0 {t1 + tr} {vdd} {t2} {vdd} {t2 + tr} 0)
 Valo alo 0 pwl(0 {vdd} {t1} {vdd} {t1 + tr} 0 {t2} 0 {t2 + tr} {vdd})
