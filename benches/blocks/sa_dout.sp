@@ -1,14 +1,7 @@
-* sa_dout: block bench of tr_sa + tr_dout (one bit of the read path)
-* Four reads 10 ns apart: 0, 1, 0, 1 (the first sets the latch; reads 2-4 are measured, so DOUT
-* and Q toggle on each). Each read: PRE_B rises at 0.5 ns (precharge off), a cell current pulls the
-* data line of the 0 down from 0.65 ns until SAE 50 % (1.2 ns), SAE falls at 2.5 ns, PRE_B falls
-* (DONE) at 3.0 ns and DL/DLB recover. DL/DLB carry 30 fF each (two mux legs, write driver, wire).
-* The cell current is set so that DL - DLB is ~100 mV at SAE 50 % (printed: dv_sae_mv).
-* Prints: dv_sae_mv (least |DL - DLB| at SAE 50 %), t_dec_ns (SAE 50 % to DOUT 50 %, worst),
-* t_q_ns (DOUT 50 % to Q 50 %, worst), t_sae_q_ns (SAE 50 % to Q 50 %, worst), hold_err_mv (worst
-* excursion of DOUT from its rail while SAE is low and PRE_B precharges), dl_kick_mv (dip of the
-* high data line while the SA fires), e_sa_fj / e_dout_fj (energy per read from each supply, mean
-* of reads 2-4), i_standby_na (tr_sa + tr_dout, SAE = 0 and PRE_B = 0, after the last read).
+* sa_dout: tr_sa + tr_dout, one bit of the read path
+* Reads 0, 1, 0, 1 10 ns apart (2-4 measured, DOUT and Q toggling); a cell current gives ~100 mV
+* at SAE 50 % on 30 fF data lines. Prints decision and Q delays, hold error, DL kick, energy per
+* read and standby current.
 .param idis = 6.6u
 
 VSA  vsa  0 {vdd}
