@@ -111,8 +111,12 @@ read of the same run (read_timing's deck): error_pct, limit 10 %, goal 5 %.
 | fs_hot | 2.422 / 2.517 | 3.8 % | 3.591 / 3.702 | 3.0 % |
 
 Run: model_match at five corners and both settings (`signoff sim`, 2026-12-25, the runs that
-model/delays.svh was made from). The model reads 1.7 to 4.0 % early at every corner; which
-stage owes the difference has not been split out.
+model/delays.svh was made from). The model reads 1.7 to 4.0 % early at every corner, mostly in
+the control path, and mostly from the macro deck's coarser time step (0.1 ns against the stage
+bench's 5 ps). At tt, FAST, CLK to GO / GO to WLEN / WLEN to SAE read 0.478 / 0.541 / 0.386 ns
+in the stage bench, 0.486 / 0.575 / 0.405 ns in the same bench at a 0.1 ns step, and 0.485 /
+0.586 / 0.435 ns inside the macro read (runs by hand on model_match's decks, 2026-12-25). The
+macro's access figures are therefore a few per cent pessimistic.
 
 ## The self-test engine
 
