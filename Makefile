@@ -38,11 +38,12 @@ plot: layout
 sim: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the macro-level decks are generated from their cycle lists; the generated files are
-# committed, and this target checks that they are current
+# the macro-level decks and ctrl_timer's sources are generated from their cycle lists; the
+# generated files are committed, and this target checks that they are current
 decks:
 	$(PYTHON) benches/gen/macro_benches.py
-	git diff --exit-code -- $(DECKS) benches/inc
+	$(PYTHON) benches/gen/ctrl_timer_stim.py
+	git diff --exit-code -- $(DECKS) benches/inc benches/blocks/inc
 
 # each block's shortest bench at the crossings of the ranges (outside CI; doc/design_review.rst)
 crossings: setup layout

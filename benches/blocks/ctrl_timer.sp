@@ -16,38 +16,7 @@ XPM   ibm bref vbsup vbsup sky130_fd_pr__pfet_01v8 w=4 l=1
 Vib   ibm ibias 0                       $ ammeter: current into the IBIAS pin
 
 * digital inputs: 100 ps edges through rsrc
-Vce ce_s 0 PWL(0 0 9.45n 0 9.55n {vdd} 10.45n {vdd} 10.55n 0 19.45n 0 19.55n {vdd} 20.45n {vdd} 20.55n 0 24.95n 0 25.05n {vdd} 29.45n {vdd} 29.55n 0 30.45n 0 30.55n {vdd} 34.95n {vdd} 35.05n 0 39.45n 0 39.55n {vdd} 40.45n {vdd} 40.55n 0 49.45n 0 49.55n {vdd} 50.45n {vdd} 50.55n 0 269.45n 0 269.55n {vdd} 270.45n {vdd} 270.55n 0 274.95n 0 275.05n {vdd} 284.95n {vdd} 285.05n 0)
-Rce ce_s ce {rsrc}
-Vwe we_s 0 PWL(0 {vdd} 9.45n {vdd} 9.55n 0 10.45n 0 10.55n {vdd} 14.95n {vdd} 15.05n 0 19.45n 0 19.55n {vdd} 20.45n {vdd} 20.55n 0 29.45n 0 29.55n {vdd} 30.45n {vdd} 30.55n 0 34.95n 0 35.05n {vdd} 39.45n {vdd} 39.55n 0 40.45n 0 40.55n {vdd} 44.95n {vdd} 45.05n 0 49.45n 0 49.55n {vdd} 50.45n {vdd} 50.55n 0 264.95n 0 265.05n {vdd} 269.45n {vdd} 269.55n 0 270.45n 0 270.55n {vdd} 274.95n {vdd} 275.05n 0)
-Rwe we_s we {rsrc}
-Va0 a0_s 0 PWL(0 {vdd} 9.45n {vdd} 9.55n 0 10.45n 0 10.55n {vdd} 14.95n {vdd} 15.05n 0 19.45n 0 19.55n {vdd} 20.45n {vdd} 20.55n 0 29.45n 0 29.55n {vdd} 30.45n {vdd} 30.55n 0 34.95n 0 35.05n {vdd} 39.45n {vdd} 39.55n 0 40.45n 0 40.55n {vdd} 49.45n {vdd} 49.55n 0 50.45n 0 50.55n {vdd} 54.95n {vdd} 55.05n 0 269.45n 0 269.55n {vdd} 270.45n {vdd} 270.55n 0)
-Ra0 a0_s a0 {rsrc}
-Va1 a1_s 0 PWL(0 0 9.45n 0 9.55n {vdd} 10.45n {vdd} 10.55n 0 14.95n 0 15.05n {vdd} 19.45n {vdd} 19.55n 0 20.45n 0 20.55n {vdd} 24.95n {vdd} 25.05n 0 29.45n 0 29.55n {vdd} 30.45n {vdd} 30.55n 0 39.45n 0 39.55n {vdd} 40.45n {vdd} 40.55n 0 49.45n 0 49.55n {vdd} 50.45n {vdd} 50.55n 0 264.95n 0 265.05n {vdd} 269.45n {vdd} 269.55n 0 270.45n 0 270.55n {vdd})
-Ra1 a1_s a1 {rsrc}
-Va2 a2_s 0 PWL(0 0 9.45n 0 9.55n {vdd} 10.45n {vdd} 10.55n 0 14.95n 0 15.05n {vdd} 19.45n {vdd} 19.55n 0 20.45n 0 20.55n {vdd} 24.95n {vdd} 25.05n 0 29.45n 0 29.55n {vdd} 30.45n {vdd} 30.55n 0 39.45n 0 39.55n {vdd} 40.45n {vdd} 40.55n 0 44.95n 0 45.05n {vdd} 49.45n {vdd} 49.55n 0 50.45n 0 50.55n {vdd} 54.95n {vdd} 55.05n 0 264.95n 0 265.05n {vdd} 269.45n {vdd} 269.55n 0 270.45n 0 270.55n {vdd})
-Ra2 a2_s a2 {rsrc}
-Va3 a3_s 0 PWL(0 {vdd} 9.45n {vdd} 9.55n 0 10.45n 0 10.55n {vdd} 14.95n {vdd} 15.05n 0 19.45n 0 19.55n {vdd} 20.45n {vdd} 20.55n 0 29.45n 0 29.55n {vdd} 30.45n {vdd} 30.55n 0 34.95n 0 35.05n {vdd} 39.45n {vdd} 39.55n 0 40.45n 0 40.55n {vdd} 44.95n {vdd} 45.05n 0 49.45n 0 49.55n {vdd} 50.45n {vdd} 50.55n 0 269.45n 0 269.55n {vdd} 270.45n {vdd} 270.55n 0)
-Ra3 a3_s a3 {rsrc}
-Va4 a4_s 0 PWL(0 0 9.45n 0 9.55n {vdd} 10.45n {vdd} 10.55n 0 14.95n 0 15.05n {vdd} 19.45n {vdd} 19.55n 0 20.45n 0 20.55n {vdd} 24.95n {vdd} 25.05n 0 29.45n 0 29.55n {vdd} 30.45n {vdd} 30.55n 0 34.95n 0 35.05n {vdd} 39.45n {vdd} 39.55n 0 40.45n 0 40.55n {vdd} 44.95n {vdd} 45.05n 0 49.45n 0 49.55n {vdd} 50.45n {vdd} 50.55n 0 264.95n 0 265.05n {vdd} 269.45n {vdd} 269.55n 0 270.45n 0 270.55n {vdd})
-Ra4 a4_s a4 {rsrc}
-Vd0 d0_s 0 PWL(0 {vdd} 9.45n {vdd} 9.55n 0 10.45n 0 10.55n {vdd} 14.95n {vdd} 15.05n 0 19.45n 0 19.55n {vdd} 20.45n {vdd} 20.55n 0 24.95n 0 25.05n {vdd} 29.45n {vdd} 29.55n 0 30.45n 0 30.55n {vdd} 34.95n {vdd} 35.05n 0 39.45n 0 39.55n {vdd} 40.45n {vdd} 40.55n 0 49.45n 0 49.55n {vdd} 50.45n {vdd} 50.55n 0 264.95n 0 265.05n {vdd} 269.45n {vdd} 269.55n 0 270.45n 0 270.55n {vdd})
-Rd0 d0_s d0 {rsrc}
-Vd1 d1_s 0 PWL(0 {vdd} 9.45n {vdd} 9.55n 0 10.45n 0 10.55n {vdd} 19.45n {vdd} 19.55n 0 20.45n 0 20.55n {vdd} 24.95n {vdd} 25.05n 0 29.45n 0 29.55n {vdd} 30.45n {vdd} 30.55n 0 39.45n 0 39.55n {vdd} 40.45n {vdd} 40.55n 0 49.45n 0 49.55n {vdd} 50.45n {vdd} 50.55n 0 269.45n 0 269.55n {vdd} 270.45n {vdd} 270.55n 0)
-Rd1 d1_s d1 {rsrc}
-Vd2 d2_s 0 PWL(0 0 9.45n 0 9.55n {vdd} 10.45n {vdd} 10.55n 0 19.45n 0 19.55n {vdd} 20.45n {vdd} 20.55n 0 24.95n 0 25.05n {vdd} 29.45n {vdd} 29.55n 0 30.45n 0 30.55n {vdd} 34.95n {vdd} 35.05n 0 39.45n 0 39.55n {vdd} 40.45n {vdd} 40.55n 0 44.95n 0 45.05n {vdd} 49.45n {vdd} 49.55n 0 50.45n 0 50.55n {vdd} 54.95n {vdd} 55.05n 0 269.45n 0 269.55n {vdd} 270.45n {vdd} 270.55n 0)
-Rd2 d2_s d2 {rsrc}
-Vd3 d3_s 0 PWL(0 0 9.45n 0 9.55n {vdd} 10.45n {vdd} 10.55n 0 14.95n 0 15.05n {vdd} 19.45n {vdd} 19.55n 0 20.45n 0 20.55n {vdd} 24.95n {vdd} 25.05n 0 29.45n 0 29.55n {vdd} 30.45n {vdd} 30.55n 0 39.45n 0 39.55n {vdd} 40.45n {vdd} 40.55n 0 44.95n 0 45.05n {vdd} 49.45n {vdd} 49.55n 0 50.45n 0 50.55n {vdd} 54.95n {vdd} 55.05n 0 264.95n 0 265.05n {vdd} 269.45n {vdd} 269.55n 0 270.45n 0 270.55n {vdd})
-Rd3 d3_s d3 {rsrc}
-Vd4 d4_s 0 PWL(0 0 9.45n 0 9.55n {vdd} 10.45n {vdd} 10.55n 0 14.95n 0 15.05n {vdd} 19.45n {vdd} 19.55n 0 20.45n 0 20.55n {vdd} 24.95n {vdd} 25.05n 0 29.45n 0 29.55n {vdd} 30.45n {vdd} 30.55n 0 34.95n 0 35.05n {vdd} 39.45n {vdd} 39.55n 0 40.45n 0 40.55n {vdd} 49.45n {vdd} 49.55n 0 50.45n 0 50.55n {vdd} 54.95n {vdd} 55.05n 0 269.45n 0 269.55n {vdd} 270.45n {vdd} 270.55n 0)
-Rd4 d4_s d4 {rsrc}
-Vd5 d5_s 0 PWL(0 0 9.45n 0 9.55n {vdd} 10.45n {vdd} 10.55n 0 19.45n 0 19.55n {vdd} 20.45n {vdd} 20.55n 0 24.95n 0 25.05n {vdd} 29.45n {vdd} 29.55n 0 30.45n 0 30.55n {vdd} 39.45n {vdd} 39.55n 0 40.45n 0 40.55n {vdd} 49.45n {vdd} 49.55n 0 50.45n 0 50.55n {vdd} 54.95n {vdd} 55.05n 0 264.95n 0 265.05n {vdd} 269.45n {vdd} 269.55n 0 270.45n 0 270.55n {vdd})
-Rd5 d5_s d5 {rsrc}
-Vd6 d6_s 0 PWL(0 {vdd} 9.45n {vdd} 9.55n 0 10.45n 0 10.55n {vdd} 19.45n {vdd} 19.55n 0 20.45n 0 20.55n {vdd} 24.95n {vdd} 25.05n 0 29.45n 0 29.55n {vdd} 30.45n {vdd} 30.55n 0 34.95n 0 35.05n {vdd} 39.45n {vdd} 39.55n 0 40.45n 0 40.55n {vdd} 44.95n {vdd} 45.05n 0 49.45n 0 49.55n {vdd} 50.45n {vdd} 50.55n 0 264.95n 0 265.05n {vdd} 269.45n {vdd} 269.55n 0 270.45n 0 270.55n {vdd})
-Rd6 d6_s d6 {rsrc}
-Vd7 d7_s 0 PWL(0 {vdd} 9.45n {vdd} 9.55n 0 10.45n 0 10.55n {vdd} 14.95n {vdd} 15.05n 0 19.45n 0 19.55n {vdd} 20.45n {vdd} 20.55n 0 24.95n 0 25.05n {vdd} 29.45n {vdd} 29.55n 0 30.45n 0 30.55n {vdd} 39.45n {vdd} 39.55n 0 40.45n 0 40.55n {vdd} 44.95n {vdd} 45.05n 0 49.45n 0 49.55n {vdd} 50.45n {vdd} 50.55n 0 269.45n 0 269.55n {vdd} 270.45n {vdd} 270.55n 0)
-Rd7 d7_s d7 {rsrc}
-Vclk clk_s 0 PWL(0 0 1.95n 0 2.05n {vdd} 6.95n {vdd} 7.05n 0 9.95n 0 10.05n {vdd} 14.95n {vdd} 15.05n 0 19.95n 0 20.05n {vdd} 24.95n {vdd} 25.05n 0 29.95n 0 30.05n {vdd} 34.95n {vdd} 35.05n 0 39.95n 0 40.05n {vdd} 44.95n {vdd} 45.05n 0 49.95n 0 50.05n {vdd} 54.95n {vdd} 55.05n 0 59.95n 0 60.05n {vdd} 64.95n {vdd} 65.05n 0 69.95n 0 70.05n {vdd} 74.95n {vdd} 75.05n 0 79.95n 0 80.05n {vdd} 84.95n {vdd} 85.05n 0 89.95n 0 90.05n {vdd} 94.95n {vdd} 95.05n 0 99.95n 0 100.05n {vdd} 104.95n {vdd} 105.05n 0 109.95n 0 110.05n {vdd} 114.95n {vdd} 115.05n 0 119.95n 0 120.05n {vdd} 124.95n {vdd} 125.05n 0 129.95n 0 130.05n {vdd} 134.95n {vdd} 135.05n 0 139.95n 0 140.05n {vdd} 144.95n {vdd} 145.05n 0 149.95n 0 150.05n {vdd} 154.95n {vdd} 155.05n 0 269.95n 0 270.05n {vdd} 274.95n {vdd} 275.05n 0 279.95n 0 280.05n {vdd} 284.95n {vdd} 285.05n 0 289.95n 0 290.05n {vdd} 294.95n {vdd} 295.05n 0)
-Rclk clk_s clk {rsrc}
+.include $ROOT/benches/blocks/inc/ctrl_timer.stim.inc
 Vspd spd_s 0 PWL(0 {vdd} 34.95n {vdd} 35.05n 0 199.95n 0 200.05n {vdd})
 Rspd spd_s speed {rsrc}
 Vslp slp_s 0 PWL(0 0 50.45n 0 50.55n {vdd} 249.95n {vdd} 250.05n 0)
@@ -239,167 +208,7 @@ Cd7 din7 0 5f
 .meas tran t_sae_q_abs when v(sae)='vdd/2' rise=4
 .meas tran t_sae_q param='(t_sae_q_abs-tc7)*1e9'
 * ---- captured values, 4 ns after each edge (1 = wrong) ----
-.meas tran c0_sel find v(sel) at=14n
-.meas tran c0_selb find v(selb) at=14n
-.meas tran c0_ra0 find v(ra0) at=14n
-.meas tran c0_ra1 find v(ra1) at=14n
-.meas tran c0_ra2 find v(ra2) at=14n
-.meas tran c0_ra3 find v(ra3) at=14n
-.meas tran c0_rab0 find v(rab0) at=14n
-.meas tran c0_rab1 find v(rab1) at=14n
-.meas tran c0_rab2 find v(rab2) at=14n
-.meas tran c0_rab3 find v(rab3) at=14n
-.meas tran c0_wr find v(wr) at=14n
-.meas tran c0_din0 find v(din0) at=14n
-.meas tran c0_din1 find v(din1) at=14n
-.meas tran c0_din2 find v(din2) at=14n
-.meas tran c0_din3 find v(din3) at=14n
-.meas tran c0_din4 find v(din4) at=14n
-.meas tran c0_din5 find v(din5) at=14n
-.meas tran c0_din6 find v(din6) at=14n
-.meas tran c0_din7 find v(din7) at=14n
-.meas tran c1_sel find v(sel) at=24n
-.meas tran c1_selb find v(selb) at=24n
-.meas tran c1_ra0 find v(ra0) at=24n
-.meas tran c1_ra1 find v(ra1) at=24n
-.meas tran c1_ra2 find v(ra2) at=24n
-.meas tran c1_ra3 find v(ra3) at=24n
-.meas tran c1_rab0 find v(rab0) at=24n
-.meas tran c1_rab1 find v(rab1) at=24n
-.meas tran c1_rab2 find v(rab2) at=24n
-.meas tran c1_rab3 find v(rab3) at=24n
-.meas tran c1_wr find v(wr) at=24n
-.meas tran c1_din0 find v(din0) at=24n
-.meas tran c1_din1 find v(din1) at=24n
-.meas tran c1_din2 find v(din2) at=24n
-.meas tran c1_din3 find v(din3) at=24n
-.meas tran c1_din4 find v(din4) at=24n
-.meas tran c1_din5 find v(din5) at=24n
-.meas tran c1_din6 find v(din6) at=24n
-.meas tran c1_din7 find v(din7) at=24n
-.meas tran c2_sel find v(sel) at=34n
-.meas tran c2_selb find v(selb) at=34n
-.meas tran c2_ra0 find v(ra0) at=34n
-.meas tran c2_ra1 find v(ra1) at=34n
-.meas tran c2_ra2 find v(ra2) at=34n
-.meas tran c2_ra3 find v(ra3) at=34n
-.meas tran c2_rab0 find v(rab0) at=34n
-.meas tran c2_rab1 find v(rab1) at=34n
-.meas tran c2_rab2 find v(rab2) at=34n
-.meas tran c2_rab3 find v(rab3) at=34n
-.meas tran c2_wr find v(wr) at=34n
-.meas tran c2_din0 find v(din0) at=34n
-.meas tran c2_din1 find v(din1) at=34n
-.meas tran c2_din2 find v(din2) at=34n
-.meas tran c2_din3 find v(din3) at=34n
-.meas tran c2_din4 find v(din4) at=34n
-.meas tran c2_din5 find v(din5) at=34n
-.meas tran c2_din6 find v(din6) at=34n
-.meas tran c2_din7 find v(din7) at=34n
-.meas tran c3_sel find v(sel) at=44n
-.meas tran c3_selb find v(selb) at=44n
-.meas tran c3_ra0 find v(ra0) at=44n
-.meas tran c3_ra1 find v(ra1) at=44n
-.meas tran c3_ra2 find v(ra2) at=44n
-.meas tran c3_ra3 find v(ra3) at=44n
-.meas tran c3_rab0 find v(rab0) at=44n
-.meas tran c3_rab1 find v(rab1) at=44n
-.meas tran c3_rab2 find v(rab2) at=44n
-.meas tran c3_rab3 find v(rab3) at=44n
-.meas tran c3_wr find v(wr) at=44n
-.meas tran c3_din0 find v(din0) at=44n
-.meas tran c3_din1 find v(din1) at=44n
-.meas tran c3_din2 find v(din2) at=44n
-.meas tran c3_din3 find v(din3) at=44n
-.meas tran c3_din4 find v(din4) at=44n
-.meas tran c3_din5 find v(din5) at=44n
-.meas tran c3_din6 find v(din6) at=44n
-.meas tran c3_din7 find v(din7) at=44n
-.meas tran c4_sel find v(sel) at=54n
-.meas tran c4_selb find v(selb) at=54n
-.meas tran c4_ra0 find v(ra0) at=54n
-.meas tran c4_ra1 find v(ra1) at=54n
-.meas tran c4_ra2 find v(ra2) at=54n
-.meas tran c4_ra3 find v(ra3) at=54n
-.meas tran c4_rab0 find v(rab0) at=54n
-.meas tran c4_rab1 find v(rab1) at=54n
-.meas tran c4_rab2 find v(rab2) at=54n
-.meas tran c4_rab3 find v(rab3) at=54n
-.meas tran c4_wr find v(wr) at=54n
-.meas tran c4_din0 find v(din0) at=54n
-.meas tran c4_din1 find v(din1) at=54n
-.meas tran c4_din2 find v(din2) at=54n
-.meas tran c4_din3 find v(din3) at=54n
-.meas tran c4_din4 find v(din4) at=54n
-.meas tran c4_din5 find v(din5) at=54n
-.meas tran c4_din6 find v(din6) at=54n
-.meas tran c4_din7 find v(din7) at=54n
-.meas tran c5_sel find v(sel) at=274n
-.meas tran c5_selb find v(selb) at=274n
-.meas tran c5_ra0 find v(ra0) at=274n
-.meas tran c5_ra1 find v(ra1) at=274n
-.meas tran c5_ra2 find v(ra2) at=274n
-.meas tran c5_ra3 find v(ra3) at=274n
-.meas tran c5_rab0 find v(rab0) at=274n
-.meas tran c5_rab1 find v(rab1) at=274n
-.meas tran c5_rab2 find v(rab2) at=274n
-.meas tran c5_rab3 find v(rab3) at=274n
-.meas tran c5_wr find v(wr) at=274n
-.meas tran c5_din0 find v(din0) at=274n
-.meas tran c5_din1 find v(din1) at=274n
-.meas tran c5_din2 find v(din2) at=274n
-.meas tran c5_din3 find v(din3) at=274n
-.meas tran c5_din4 find v(din4) at=274n
-.meas tran c5_din5 find v(din5) at=274n
-.meas tran c5_din6 find v(din6) at=274n
-.meas tran c5_din7 find v(din7) at=274n
-.meas tran c6_sel find v(sel) at=284n
-.meas tran c6_selb find v(selb) at=284n
-.meas tran c6_ra0 find v(ra0) at=284n
-.meas tran c6_ra1 find v(ra1) at=284n
-.meas tran c6_ra2 find v(ra2) at=284n
-.meas tran c6_ra3 find v(ra3) at=284n
-.meas tran c6_rab0 find v(rab0) at=284n
-.meas tran c6_rab1 find v(rab1) at=284n
-.meas tran c6_rab2 find v(rab2) at=284n
-.meas tran c6_rab3 find v(rab3) at=284n
-.meas tran c6_wr find v(wr) at=284n
-.meas tran c6_din0 find v(din0) at=284n
-.meas tran c6_din1 find v(din1) at=284n
-.meas tran c6_din2 find v(din2) at=284n
-.meas tran c6_din3 find v(din3) at=284n
-.meas tran c6_din4 find v(din4) at=284n
-.meas tran c6_din5 find v(din5) at=284n
-.meas tran c6_din6 find v(din6) at=284n
-.meas tran c6_din7 find v(din7) at=284n
-.meas tran c7_sel find v(sel) at=294n
-.meas tran c7_selb find v(selb) at=294n
-.meas tran c7_ra0 find v(ra0) at=294n
-.meas tran c7_ra1 find v(ra1) at=294n
-.meas tran c7_ra2 find v(ra2) at=294n
-.meas tran c7_ra3 find v(ra3) at=294n
-.meas tran c7_rab0 find v(rab0) at=294n
-.meas tran c7_rab1 find v(rab1) at=294n
-.meas tran c7_rab2 find v(rab2) at=294n
-.meas tran c7_rab3 find v(rab3) at=294n
-.meas tran c7_wr find v(wr) at=294n
-.meas tran c7_din0 find v(din0) at=294n
-.meas tran c7_din1 find v(din1) at=294n
-.meas tran c7_din2 find v(din2) at=294n
-.meas tran c7_din3 find v(din3) at=294n
-.meas tran c7_din4 find v(din4) at=294n
-.meas tran c7_din5 find v(din5) at=294n
-.meas tran c7_din6 find v(din6) at=294n
-.meas tran c7_din7 find v(din7) at=294n
-.meas tran cap_err0 param='(c0_sel>vdd/2)+(c0_selb<vdd/2)+(c0_ra0<vdd/2)+(c0_ra1<vdd/2)+(c0_ra2>vdd/2)+(c0_ra3<vdd/2)+(c0_rab0>vdd/2)+(c0_rab1>vdd/2)+(c0_rab2<vdd/2)+(c0_rab3>vdd/2)+(c0_wr>vdd/2)+(c0_din0>vdd/2)+(c0_din1>vdd/2)+(c0_din2<vdd/2)+(c0_din3<vdd/2)+(c0_din4<vdd/2)+(c0_din5<vdd/2)+(c0_din6>vdd/2)+(c0_din7>vdd/2)'
-.meas tran cap_err1 param='(c1_sel<vdd/2)+(c1_selb>vdd/2)+(c1_ra0>vdd/2)+(c1_ra1>vdd/2)+(c1_ra2<vdd/2)+(c1_ra3>vdd/2)+(c1_rab0<vdd/2)+(c1_rab1<vdd/2)+(c1_rab2>vdd/2)+(c1_rab3<vdd/2)+(c1_wr<vdd/2)+(c1_din0<vdd/2)+(c1_din1>vdd/2)+(c1_din2<vdd/2)+(c1_din3>vdd/2)+(c1_din4>vdd/2)+(c1_din5<vdd/2)+(c1_din6>vdd/2)+(c1_din7<vdd/2)'
-.meas tran cap_err2 param='(c2_sel<vdd/2)+(c2_selb>vdd/2)+(c2_ra0<vdd/2)+(c2_ra1<vdd/2)+(c2_ra2<vdd/2)+(c2_ra3<vdd/2)+(c2_rab0>vdd/2)+(c2_rab1>vdd/2)+(c2_rab2>vdd/2)+(c2_rab3>vdd/2)+(c2_wr<vdd/2)+(c2_din0>vdd/2)+(c2_din1<vdd/2)+(c2_din2>vdd/2)+(c2_din3<vdd/2)+(c2_din4<vdd/2)+(c2_din5>vdd/2)+(c2_din6<vdd/2)+(c2_din7>vdd/2)'
-.meas tran cap_err3 param='(c3_sel>vdd/2)+(c3_selb<vdd/2)+(c3_ra0<vdd/2)+(c3_ra1<vdd/2)+(c3_ra2>vdd/2)+(c3_ra3>vdd/2)+(c3_rab0>vdd/2)+(c3_rab1>vdd/2)+(c3_rab2<vdd/2)+(c3_rab3<vdd/2)+(c3_wr>vdd/2)+(c3_din0<vdd/2)+(c3_din1<vdd/2)+(c3_din2<vdd/2)+(c3_din3<vdd/2)+(c3_din4>vdd/2)+(c3_din5>vdd/2)+(c3_din6>vdd/2)+(c3_din7>vdd/2)'
-.meas tran cap_err4 param='(c4_sel>vdd/2)+(c4_selb<vdd/2)+(c4_ra0<vdd/2)+(c4_ra1>vdd/2)+(c4_ra2<vdd/2)+(c4_ra3<vdd/2)+(c4_rab0>vdd/2)+(c4_rab1<vdd/2)+(c4_rab2>vdd/2)+(c4_rab3>vdd/2)+(c4_wr<vdd/2)+(c4_din0<vdd/2)+(c4_din1<vdd/2)+(c4_din2>vdd/2)+(c4_din3>vdd/2)+(c4_din4>vdd/2)+(c4_din5>vdd/2)+(c4_din6<vdd/2)+(c4_din7<vdd/2)'
-.meas tran cap_err5 param='(c5_sel<vdd/2)+(c5_selb>vdd/2)+(c5_ra0>vdd/2)+(c5_ra1>vdd/2)+(c5_ra2<vdd/2)+(c5_ra3>vdd/2)+(c5_rab0<vdd/2)+(c5_rab1<vdd/2)+(c5_rab2>vdd/2)+(c5_rab3<vdd/2)+(c5_wr>vdd/2)+(c5_din0>vdd/2)+(c5_din1<vdd/2)+(c5_din2<vdd/2)+(c5_din3>vdd/2)+(c5_din4<vdd/2)+(c5_din5>vdd/2)+(c5_din6>vdd/2)+(c5_din7<vdd/2)'
-.meas tran cap_err6 param='(c6_sel>vdd/2)+(c6_selb<vdd/2)+(c6_ra0<vdd/2)+(c6_ra1<vdd/2)+(c6_ra2>vdd/2)+(c6_ra3<vdd/2)+(c6_rab0>vdd/2)+(c6_rab1>vdd/2)+(c6_rab2<vdd/2)+(c6_rab3>vdd/2)+(c6_wr>vdd/2)+(c6_din0<vdd/2)+(c6_din1>vdd/2)+(c6_din2>vdd/2)+(c6_din3<vdd/2)+(c6_din4>vdd/2)+(c6_din5<vdd/2)+(c6_din6<vdd/2)+(c6_din7>vdd/2)'
-.meas tran cap_err7 param='(c7_sel>vdd/2)+(c7_selb<vdd/2)+(c7_ra0<vdd/2)+(c7_ra1<vdd/2)+(c7_ra2>vdd/2)+(c7_ra3<vdd/2)+(c7_rab0>vdd/2)+(c7_rab1>vdd/2)+(c7_rab2<vdd/2)+(c7_rab3>vdd/2)+(c7_wr>vdd/2)+(c7_din0<vdd/2)+(c7_din1>vdd/2)+(c7_din2>vdd/2)+(c7_din3<vdd/2)+(c7_din4>vdd/2)+(c7_din5<vdd/2)+(c7_din6<vdd/2)+(c7_din7>vdd/2)'
-.meas tran capture_errors param='cap_err0+cap_err1+cap_err2+cap_err3+cap_err4+cap_err5+cap_err6+cap_err7'
+.include $ROOT/benches/blocks/inc/ctrl_timer.capture.inc
 * ---- energy from VDD per 10 ns cycle (pJ), edge - 0.5 ns to the next edge - 0.5 ns ----
 * (the windowed cycles toggle every input up to four times; the quiet ones are the real figures)
 .meas tran q_e_cyc_read_fast_pj integ i(vdd) from=9.5n to=19.5n
