@@ -40,8 +40,12 @@ marks a figure whose bench holds the extracted slices, "schematic" one that hold
 | half-select flips (the odd word written first, 16 reads, writes back) | 0 | 0 | every corner, both settings | extracted | met |
 | the same with every device under a mismatch draw (R5) | 0 | 0 | fs_hot, SAFE, 4 samples | extracted | met |
 | stretch: zero errors in SAFE at 1.45 V, 0 and 70 C | 0 | 0 | ss_hot | extracted | met |
-| model error, March C- failures | locked | not built | | | pending (not built yet) |
-| March C- engine on sky130hd, 10 ns: setup / hold slack / DRC violations | >= 0 / >= 0 ns / 0 | 0.383 ns (ss_n40C_1v60) / 0.220 ns (ff_100C_1v95) / 0 | the cells' slow and fast Liberty, 5 % derate | routed, RC extracted | met (sim bist_flow) |
+| timed model against the macro's read, FAST / SAFE | <= 10 % (goal 5 %) | 4.0 / 3.9 % (tt / ff_hot) | every corner | model; extracted | met |
+| March C- engine on the model, both settings, five corners | 0 failures | 0 | model at every corner | model | met |
+| March C- engine on sky130hd, 10 ns: setup / hold slack / DRC violations | >= 0 / >= 0 ns / 0 | 0.383 ns (ss_n40C_1v60) / 0.220 ns (ff_100C_1v95) / 0 | the cells' slow and fast Liberty, 5 % derate | routed, RC extracted | met |
+| own: the engine's pins all timed / the model's own bench | 0 / 0 | 0 / 0 | | routed; model | met |
+| own: the model's FAST access / WLEN to SAE, FAST (plan budget) | <= 4.0 / 0.75 ns | 2.82 / 0.552 ns | ss_hot | model | met |
+| own: the decoder through all 16 addresses | 0 | 0 | every corner | schematic | met |
 | own: wl_race (DR7) / at 1.45 V | >= 0.1 ns | 0.356 ns (ff_hot) / 0.844 ns | every corner / ss_hot | extracted | met |
 | own: dl_hold (DR5) | >= 50 mV | 471 mV | fs_hot | extracted | met |
 | own: read errors in read_timing, both settings (R2) | 0 | 0 | every corner | extracted | met |
