@@ -7,7 +7,8 @@ CORNER  ?= tt
 DECKS   := benches/array_rw.sp benches/read_timing.sp benches/read_mc.sp benches/half_select.sp \
            benches/wake.sp benches/standby.sp benches/read_energy.sp
 
-.PHONY: all main test pytest signoff colslice layout plot sim decks crossings cost setup clean
+.PHONY: all main test pytest signoff colslice layout plot plots sim decks crossings cost setup clean \
+        array-extracted mc-long
 
 # the main job: the whole array, checkerboard and inverse, both settings, at typical
 all: main
@@ -58,3 +59,75 @@ setup:
 
 clean:
 	rm -rf build
+
+# ---- long runs, outside CI (doc/long_runs.md; tools/long_runs.py tables them) ----
+# Groups run one after another, each on CORES cores; `make -j4 array-extracted CORES=1` runs
+# four groups at once instead. Keep make's jobs times CORES at or under the cores to spare.
+CORES    ?= 4
+PART     ?= all
+PATTERNS ?= 0,1,2
+comma    := ,
+
+# array_rw on the extracted slice: a group is one point and one setting, its patterns swept
+# points: the corners, and the crossings of tools/crossings.sh (corner, then settings)
+AX_OUT := build/array_extracted
+ax_tt          := tt
+ax_ss_hot      := ss_hot
+ax_ff_hot      := ff_hot
+ax_sf_cold     := sf_cold
+ax_fs_hot      := fs_hot
+ax_ss_m40_1v62 := ss_hot --at temp=-40
+ax_ff_m40_1v98 := ff_hot --at temp=-40
+ax_ff_125_1v62 := ff_hot --at vdd=1.62 --at vdda=1.62
+ax_ss_0_1v45   := ss_hot --at vdd=1.45 --at vdda=1.45 --at temp=0
+ax_ss_70_1v45  := ss_hot --at vdd=1.45 --at vdda=1.45 --at temp=70
+AX_CORNER_GROUPS := $(foreach c,tt ss_hot ff_hot sf_cold fs_hot,$(c).safe $(c).fast)
+# SAFE only at 1.45 V: FAST is not specified below 1.62 V
+AX_CROSS_GROUPS  := $(foreach x,ss_m40_1v62 ff_m40_1v98 ff_125_1v62,$(x).safe $(x).fast) \
+                    ss_0_1v45.safe ss_70_1v45.safe
+GROUPS ?= $(if $(filter corners,$(PART)),$(AX_CORNER_GROUPS), \
+          $(if $(filter crossings,$(PART)),$(AX_CROSS_GROUPS),$(AX_CROSS_GROUPS) $(AX_CORNER_GROUPS)))
+
+array-extracted: $(addprefix ax/,$(GROUPS))
+
+# out folder: point-setting-pPATTERNS; the .run file beside it names the commit, date, cores
+# and exit code. A group that fails stops make: add -k to run the rest.
+ax_dir = $(AX_OUT)/$(subst .,-,$*)-p$(subst $(comma),,$(PATTERNS))
+ax/%: setup build/gds/tr_colslice.gds
+	@mkdir -p $(AX_OUT); \
+	echo "commit=$$(git rev-parse --short HEAD) start=$$(date -u +%FT%TZ) cores=$(CORES)" >$(ax_dir).run; \
+	signoff sim $(CONFIG) array_rw --corner $(ax_$(basename $*)) \
+	    --at speed=$(if $(filter .fast,$(suffix $*)),1,0) --at pattern=$(PATTERNS) \
+	    --samples 0 --out $(ax_dir) -j $(CORES) >$(ax_dir).log 2>&1; rc=$$?; \
+	echo "end=$$(date -u +%FT%TZ) rc=$$rc" >>$(ax_dir).run; \
+	echo "$(ax_dir): $$(tail -n 1 $(ax_dir).log)"; exit $$rc
+
+build/gds/tr_colslice.gds: layout/tr_colslice.py
+	$(KLAYOUT_PY) layout/tr_colslice.py
+
+# mismatch samples at the five corners: the cell (snm, write_margin) and the SA (sa_offset)
+MC_OUT     := build/mc_long
+MC_SAMPLES ?= 1000
+MC_CORNERS ?= tt,ss_hot,ff_hot,sf_cold,fs_hot
+mc_cell := snm write_margin
+mc_sa   := sa_offset
+MC_PARTS := $(if $(filter cell sa,$(PART)),$(PART),cell sa)
+
+mc-long: $(addprefix mc/,$(MC_PARTS))
+
+mc/%: setup
+	@mkdir -p $(MC_OUT); \
+	echo "commit=$$(git rev-parse --short HEAD) start=$$(date -u +%FT%TZ) cores=$(CORES)" >$(MC_OUT)/$*.run; \
+	signoff sim $(CONFIG) $(mc_$*) --corner $(MC_CORNERS) --samples $(MC_SAMPLES) \
+	    --out $(MC_OUT)/$* -j $(CORES) >$(MC_OUT)/$*.log 2>&1; rc=$$?; \
+	echo "end=$$(date -u +%FT%TZ) rc=$$rc" >>$(MC_OUT)/$*.run; \
+	echo "$(MC_OUT)/$*: $$(tail -n 1 $(MC_OUT)/$*.log)"; exit $$rc
+
+# the datasheet's plots (doc/*.png): the butterfly of a nominal snm run at tt, and reads and
+# access times from a sign-off report (the plots rerun its read_timing deck at ss_hot once a setting)
+REPORT ?= build/signoff/tittle_ram/report.json
+plots: setup
+	test -d build/plots/snm_tt/spec/snm || signoff sim $(CONFIG) snm --corner tt --samples 0 \
+	    --out build/plots/snm_tt >build/plots_snm_tt.log 2>&1
+	$(PYTHON) tools/plots.py --report $(REPORT)
+	$(PYTHON) tools/datasheet_tables.py $(REPORT)
