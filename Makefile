@@ -109,6 +109,9 @@ build/gds/tr_colslice.gds: layout/tr_colslice.py
 MC_OUT     := build/mc_long
 MC_SAMPLES ?= 1000
 MC_CORNERS ?= tt,ss_hot,ff_hot,sf_cold,fs_hot
+# another draw (signoff's --seed) goes to its own out folder, PART-seedN
+MC_SEED    ?=
+mc_dir = $(MC_OUT)/$*$(if $(MC_SEED),-seed$(MC_SEED))
 mc_cell := snm write_margin
 mc_sa   := sa_offset
 MC_PARTS := $(if $(filter cell sa,$(PART)),$(PART),cell sa)
@@ -117,16 +120,17 @@ mc-long: $(addprefix mc/,$(MC_PARTS))
 
 mc/%: setup
 	@mkdir -p $(MC_OUT); \
-	echo "commit=$$(git rev-parse --short HEAD) start=$$(date -u +%FT%TZ) cores=$(CORES)" >$(MC_OUT)/$*.run; \
+	echo "commit=$$(git rev-parse --short HEAD) start=$$(date -u +%FT%TZ) cores=$(CORES)" >$(mc_dir).run; \
 	signoff sim $(CONFIG) $(mc_$*) --corner $(MC_CORNERS) --samples $(MC_SAMPLES) \
-	    --out $(MC_OUT)/$* -j $(CORES) >$(MC_OUT)/$*.log 2>&1; rc=$$?; \
-	echo "end=$$(date -u +%FT%TZ) rc=$$rc" >>$(MC_OUT)/$*.run; \
-	echo "$(MC_OUT)/$*: $$(tail -n 1 $(MC_OUT)/$*.log)"; exit $$rc
+	    $(if $(MC_SEED),--seed $(MC_SEED)) --out $(mc_dir) -j $(CORES) >$(mc_dir).log 2>&1; rc=$$?; \
+	echo "end=$$(date -u +%FT%TZ) rc=$$rc" >>$(mc_dir).run; \
+	echo "$(mc_dir): $$(tail -n 1 $(mc_dir).log)"; exit $$rc
 
 # the datasheet's plots (doc/*.png): the butterfly of a nominal snm run at tt, and reads and
 # access times from a sign-off report (the plots rerun its read_timing deck at ss_hot once a setting)
 REPORT ?= build/signoff/tittle_ram/report.json
 plots: setup
+	@mkdir -p build/plots
 	test -d build/plots/snm_tt/spec/snm || signoff sim $(CONFIG) snm --corner tt --samples 0 \
 	    --out build/plots/snm_tt >build/plots_snm_tt.log 2>&1
 	$(PYTHON) tools/plots.py --report $(REPORT)
