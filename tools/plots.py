@@ -30,6 +30,7 @@ COLOURS = ["#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e", "#7f7f7f", "#8
 READ_VECTORS = ["v(clk)", "v(xram.xs.wl15)", "v(xram.xs.xb0.ble)", "v(xram.xs.xb0.blbe)",
                 "v(xram.xs.sae)", "v(q0)"]
 READ_LABELS = ["CLK", "WL15", "BL", "BLB", "SAE", "Q0"]
+READ_COLOURS = ["#a0a0a0", "#d62728", "#1f77b4", "#17becf", "#ff7f0e", "#000000"]
 READ_WINDOW_NS = (19.5, 27.0)
 
 
@@ -50,9 +51,11 @@ def fmt(v):
 class Figure:
     """One chart, written as MVG and converted by ImageMagick."""
 
-    def __init__(self, xlim, ylim, title, xlabel, ylabel, caption, size=(640, 420), xticks=None):
+    def __init__(self, xlim, ylim, title, xlabel, ylabel, caption, size=(640, 420), xticks=None,
+                 legend_at="right"):
         self.w, self.h = size
-        self.left, self.right, self.top, self.bottom = 64, 16, 44, 70
+        self.legend_at = legend_at
+        self.left, self.right, self.top, self.bottom = 64, 84 if legend_at == "outside" else 16, 44, 70
         self.xlim, self.ylim = xlim, ylim
         self.cmds = ["viewbox 0 0 %d %d" % size, "fill white", "rectangle 0,0 %d,%d" % size,
                      "font DejaVu-Sans"]
@@ -111,11 +114,11 @@ class Figure:
         if label:
             self.legend.append((label, colour))
 
-    def save(self, name, legend_at="right"):
-        x = self.w - self.right - 8 if legend_at == "right" else self.left + 8
+    def save(self, name):
+        x = {"right": self.w - self.right - 8, "left": self.left + 8, "outside": self.w - 76}[self.legend_at]
         y = self.top + 14
         for label, colour in self.legend:
-            if legend_at == "right":
+            if self.legend_at == "right":
                 self.cmds += ["stroke %s" % colour, "stroke-width 2.5",
                               "line %.1f,%.1f %.1f,%.1f" % (x - 18, y - 4, x, y - 4)]
                 self.text(x - 22, y, label, 10, "end")
@@ -238,10 +241,10 @@ def plot_read(report, speed, run_name):
     title = "%s read at ss_hot, row 15 of the drawn slice, bit 0: CLK to Q0 %.2f ns" % (setting, tq - tc)
     caption = [run_name, "read_timing, ss_hot (1.62 V, 125 C), speed=%d, no mismatch; the deck's worst "
                "access over its reads and bits: %s ns" % (speed, tacc.group(1) if tacc else "not printed")]
-    fig = Figure(READ_WINDOW_NS, (-0.1, vdd + 0.15), title, "time (ns)", "V", caption, size=(720, 420))
-    for k, (label, v) in enumerate(zip(READ_LABELS, cols)):
-        fig.line(t[keep], v[keep], COLOURS[(k + 5) % len(COLOURS)] if label == "CLK" else COLOURS[k],
-                 label, dash="4 3" if label == "CLK" else None)
+    fig = Figure(READ_WINDOW_NS, (-0.1, vdd + 0.1), title, "time (ns)", "V", caption, size=(760, 420),
+                 legend_at="outside")
+    for label, colour, v in zip(READ_LABELS, READ_COLOURS, cols):
+        fig.line(t[keep], v[keep], colour, label, dash="4 3" if label == "CLK" else None)
     fig.save("read_%s_ss_hot" % setting.lower())
 
 
@@ -271,7 +274,7 @@ def plot_access(report, run_name):
                  "corner", "ns",
                  [run_name + "; read_timing at each corner, speed=1 and 0, no mismatch",
                   "netlist as the report names it: %s; FAST limit 4.0 ns at ss_hot" % ", ".join(sorted(views))],
-                 size=(640, 420), xticks=list(enumerate(CORNERS)))
+                 size=(640, 420), xticks=list(enumerate(CORNERS)), legend_at="left")
     fig.line([-0.5, len(CORNERS) - 0.5], [4.0, 4.0], "#7f7f7f", "FAST limit", width=1.2, dash="6 4")
     for speed, colour, name in ((1, COLOURS[0], "FAST"), (0, COLOURS[1], "SAFE")):
         xs = [k for k, c in enumerate(CORNERS) if acc[c, speed] is not None]
@@ -279,7 +282,7 @@ def plot_access(report, run_name):
         for x, y in zip(xs, ys):
             fig.marker(x, y, colour, name if x == xs[0] else None)
             fig.text(fig.px(x) + 6, fig.py(y) - 6, "%.2f" % y, 10, "start", colour)
-    fig.save("access_by_corner", legend_at="left")
+    fig.save("access_by_corner")
 
 
 def main():
