@@ -302,7 +302,7 @@ def main():
         return 0
     plot_butterfly(args.snm, args.snm_run or "snm bench, tt, nominal, from %s" % args.snm)
     for speed in (1, 0):
-        plot_read(args.report, speed, "netlist of the " + name)
+        plot_read(args.report, speed, "deck and netlist of the %s, rerun here with these lines saved" % name)
     plot_access(args.report, name)
     return 0
 

@@ -93,6 +93,13 @@ The even columns' inner nets are named as in a flat extraction: a cell's nodes a
 the table is in doc/design_review.rst), `make cost` tables the last sign-off's core-minutes and
 memory by bench.
 
+The long runs, outside CI, are recorded in doc/long_runs.md: `make array-extracted` (the whole
+array on the extracted slice at the corners and at the crossings, PART=corners|crossings|all)
+and `make mc-long` (1,000 mismatch samples of the cell and the SA at each corner, PART=cell|sa|all);
+CORES=N sets each group's cores, and `python3 tools/long_runs.py` tables their out folders.
+`make plots REPORT=...` draws the datasheet's plots in doc/ and prints its tables from a
+sign-off report.
+
 `make sim BENCH=read_timing CORNER=ss_hot` runs one bench at one corner. On a fresh machine of
 this kind both commands install what they need (tools/setup.sh: the Python packages numpy and
 pytest, and KLayout's Python module where the machine's Python lacks it; the simulators, the
@@ -120,7 +127,8 @@ FAIL or ERROR fails CI.
 | meas/ | SNM (largest square in the smaller lobe) and write margin, with pytest tests in tests/ |
 | signoff/ | tittle_ram.limits.toml (equal copy of the lock), tittle_ram.toml (cells, benches, own rows, faults), colslice.toml (the drawn slice alone), pending |
 | tests/faults/ | planted faults (patches) that signoff applies to a copy: rows_aliased, q_bits_shorted, mirror_grounded, even_leg_off (macro); blb_mcon_missing (slice) |
-| tools/ | setup.sh (what the targets install), crossings.sh (`make crossings`), cost_table.py (`make cost`) |
+| tools/ | setup.sh (what the targets install), crossings.sh (`make crossings`), cost_table.py (`make cost`), long_runs.py (the long runs' tables), plots.py and datasheet_tables.py (`make plots`) |
+| doc/long_runs.md | the long runs: what ran, on which commit, their results and misses, and what did not run |
 | doc/design_review.rst | the review findings and the run or row that shows each closed, the crossings, CI's cost |
 | doc/failures.md | each design failure met, with its cause and fix |
 
