@@ -71,14 +71,16 @@ comma    := ,
 # array_rw on the extracted slice: a group is one point and one setting, its patterns swept
 # points: the corners, and the crossings of tools/crossings.sh (corner, then settings)
 AX_OUT := build/array_extracted
-ax_tt          := tt
-ax_ss_hot      := ss_hot
-ax_ff_hot      := ff_hot
-ax_sf_cold     := sf_cold
-ax_fs_hot      := fs_hot
-ax_ss_m40_1v62 := ss_hot --at temp=-40
-ax_ff_m40_1v98 := ff_hot --at temp=-40
-ax_ff_125_1v62 := ff_hot --at vdd=1.62 --at vdda=1.62
+# every point spells out vdd, vdda and temp: a row with settings of its own (bit_errors_1v45)
+# would otherwise add its points to the group
+ax_tt          := tt --at vdd=1.8 --at vdda=1.8 --at temp=25
+ax_ss_hot      := ss_hot --at vdd=1.62 --at vdda=1.62 --at temp=125
+ax_ff_hot      := ff_hot --at vdd=1.98 --at vdda=1.98 --at temp=125
+ax_sf_cold     := sf_cold --at vdd=1.62 --at vdda=1.62 --at temp=-40
+ax_fs_hot      := fs_hot --at vdd=1.62 --at vdda=1.62 --at temp=125
+ax_ss_m40_1v62 := ss_hot --at vdd=1.62 --at vdda=1.62 --at temp=-40
+ax_ff_m40_1v98 := ff_hot --at vdd=1.98 --at vdda=1.98 --at temp=-40
+ax_ff_125_1v62 := ff_hot --at vdd=1.62 --at vdda=1.62 --at temp=125
 ax_ss_0_1v45   := ss_hot --at vdd=1.45 --at vdda=1.45 --at temp=0
 ax_ss_70_1v45  := ss_hot --at vdd=1.45 --at vdda=1.45 --at temp=70
 AX_CORNER_GROUPS := $(foreach c,tt ss_hot ff_hot sf_cold fs_hot,$(c).safe $(c).fast)

@@ -11,6 +11,8 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt", "ss_hot", "ff_hot", "sf_cold", "fs_hot"]
+CORNER_TEMP = {"tt": "25", "ss_hot": "125", "ff_hot": "125", "sf_cold": "-40", "fs_hot": "125"}
+CORNER_VDD = {"tt": "1.8", "ss_hot": "1.62", "ff_hot": "1.98", "sf_cold": "1.62", "fs_hot": "1.62"}
 # bench: (figure, its file in the run folder, signoff's rows on it)
 MC_FIGURES = {
     "snm": ("read_snm_mv", "post.log", ("read_snm_mean", "read_snm_sigma")),
@@ -31,6 +33,16 @@ def figure(path, name):
         return float(found[-1]) if found else None
     except ValueError:
         return None
+
+
+def split_run(name):
+    """A run folder's name (ss_hot_pattern_0.0_speed_1.0_temp_-40.0) as its corner and settings."""
+    corner = next((c for c in sorted(CORNERS, key=len, reverse=True) if name.startswith(c)), name)
+    words = name[len(corner):].strip("_").split("_")
+    at = {}
+    for key, value in zip(words[0::2], words[1::2]):
+        at[key] = ("%g" % float(value)) if re.match(r"^-?[\d.]+$", value) else value
+    return corner, at
 
 
 def analysis_seconds(path):
@@ -101,37 +113,38 @@ def array_table(folder):
         print("No group has run.\n")
         return
     runs_table(outs, "array-extracted")
-    print("| group | corner | settings | pattern | bit errors | analysis (min) | netlist |")
-    print("|---|---|---|---|---|---|---|")
+    print("| group | corner | temp (C) | vdd = vdda (V) | setting | pattern | bit errors | analysis (min) | netlist |")
+    print("|---|---|---|---|---|---|---|---|---|")
     total = errors = missing = 0
     for out in outs:
         vals = values(out)
+        ended = "end" in run_info(out)
         runs = sorted(glob.glob(os.path.join(out, "spec", "array_rw", "*")))
         if not runs:
-            print("| %s | | | | **no run folder** | | |" % os.path.basename(out))
+            print("| %s | | | | | | **no run folder** | | |" % os.path.basename(out))
             missing += 1
             continue
+        netlist = sorted({v[1] for (row, where), v in vals.items() if row in ("bit_errors", "array_tt",
+                          "address_pattern", "bit_errors_1v45")}) or ["-"]
         for run in runs:
-            name = os.path.basename(run)
-            m = re.match(r"(\w+?)_pattern_(\d)_speed_(\d)(.*)", name)
-            corner, pattern, speed, rest = m.groups() if m else (name, "?", "?", "")
-            settings = ("SAFE" if speed == "0" else "FAST") + rest.replace("_", " ").replace(" temp ", ", temp=") \
-                .replace(" vdd ", ", vdd=").replace(" vdda ", ", vdda=")
+            corner, at = split_run(os.path.basename(run))
             bits = figure(os.path.join(run, "run.log"), "bit_errors")
             secs = analysis_seconds(os.path.join(run, "run.log"))
-            netlist = sorted({v[1] for (row, where), v in vals.items() if row in ("bit_errors", "array_tt",
-                              "address_pattern", "bit_errors_1v45")}) or ["-"]
             total += 1
             if bits is None:
                 missing += 1
-                shown = "**not measured**"
+                shown = "**no result**" if secs else \
+                    ("**no result: stopped**" if ended else "no result yet: running or queued")
             else:
                 errors += bits > 0
                 shown = "**%d**" % bits if bits > 0 else "%d" % bits
-            print("| %s | %s | %s | %s | %s | %s | %s |" % (
-                os.path.basename(out), corner, settings, pattern, shown,
+            speed = at.get("speed")
+            print("| %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
+                os.path.basename(out), corner, at.get("temp", CORNER_TEMP.get(corner, "?")),
+                at.get("vdd", CORNER_VDD.get(corner, "?")),
+                {"0": "SAFE", "1": "FAST"}.get(speed, "?"), at.get("pattern", "?"), shown,
                 "%.1f" % (secs / 60) if secs else "-", ", ".join(netlist)))
-    print("\n%d runs: %d with bit errors, %d not measured.\n" % (total, errors, missing))
+    print("\n%d runs: %d with bit errors, %d without a result.\n" % (total, errors, missing))
 
 
 def mc_table(folder):
