@@ -160,3 +160,10 @@ Each failure met while designing, with its cause and its fix, block by block.
 - **Diffusion contacts centred in an end section sat 0.05 um from the gate** (licon.11: 0.055).
   Cause: an end section is 0.27 um wide, an inner one 0.28. Fix: an end contact is placed 0.055 um
   from its gate.
+
+## Long runs (make array-extracted, make mc-long)
+- **The array-extracted groups at ss_hot ran two points at 1.45 V that nobody asked for.** Cause:
+  `signoff sim --at` sets only the settings it names; the row bit_errors_1v45 (ss_hot, 1.45 V)
+  added its own supply to each ss_hot group, so the -40 C crossing also ran patterns 0 and 1 at
+  1.45 V, -40 C. Fix: every point of the target spells out vdd, vdda and temp (as `make` does);
+  the two groups run before the fix were stopped after their three asked-for runs.
