@@ -68,12 +68,16 @@ def run_info(out):
 
 
 def verdict(out):
-    """signoff's last line for the group."""
+    """signoff's rows for the group, in short: how many met and missed, or why there are none."""
     try:
-        lines = [ln.strip() for ln in open(out + ".log", errors="replace") if ln.strip()]
+        text = open(out + ".log", errors="replace").read()
     except OSError:
         return "no log"
-    return lines[-1] if lines else "empty log"
+    met = len(re.findall(r"^row \S+, met", text, re.M))
+    missed = re.findall(r"^row (\S+), missed", text, re.M)
+    if not met and not missed:
+        return "no rows printed (stopped or running)"
+    return "%d met, %d missed%s" % (met, len(missed), (": " + ", ".join(missed)) if missed else "")
 
 
 def values(out):
@@ -95,7 +99,7 @@ def mean_sigma(xs):
 
 
 def runs_table(outs, title):
-    print("| out folder | commit | start (UTC) | end (UTC) | cores | exit | signoff's last line |")
+    print("| out folder | commit | start (UTC) | end (UTC) | cores | exit | signoff's rows |")
     print("|---|---|---|---|---|---|---|")
     for out in outs:
         i = run_info(out)
