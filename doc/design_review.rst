@@ -2,11 +2,12 @@ Design review
 =============
 
 Three reviews found the cases below: the review of the plan (DR1 to DR11), a second reading of
-the plan (S1 to S3) and the review of first light, the landed schematic macro (R1 to R5). Each
-row gives the failing case, its severity (high: wrong data or a missed binding row; medium: a
-bench that can pass a broken design, or a margin on a false premise; low: cost), the fix, the
-test or run that covers it, and its state with the figure of that run. "CI" is the ``.ci/run``
-named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
+the plan (S1 to S3) and the review of first light, the landed schematic macro (R1 to R5); L1
+and L2 came from the long runs (doc/long_runs.md). Each row gives the failing case, its severity
+(high: wrong data or a missed binding row; medium: a bench that can pass a broken design, or a
+margin on a false premise; low: cost), the fix, the test or run that covers it, and its state
+with the figure of that run. "CI" is the ``.ci/run`` named in the README; "sim" is one
+``signoff sim`` of one bench at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -161,6 +162,25 @@ named in the README; "sim" is one ``signoff sim`` of one bench at one corner.
        under a mismatch draw at fs_hot, SAFE
      - locked ``half_select`` (every corner, both settings); row ``half_select_mm`` (4 samples)
      - met (CI): 0 flips at every corner, both settings, and in 4 mismatch samples at fs_hot, SAFE
+   * - L1
+     - array_rw read word 29 as 0xFF for 0x5D (3 bits) at the ff, 125 C, 1.62 V crossing, FAST,
+       pattern 2 (make array-extracted); the same deck with the default step control reads it
+       right, so the bit-error decks' loosened control (trtol 14, bypass) can report errors
+       that are not the design's, and might hide ones that are
+     - medium
+     - none yet: array_rw and half_select to the default step control (array_rw's analysis
+       444 s to 740 s a run at that point)
+     - make array-extracted (doc/long_runs.md); the rerun by hand in build/diag
+     - open
+   * - L2
+     - array_rw read word 24 (row 12, the drawn slice) as its complement, 0x07 for 0xF8 (8 bits),
+       at sf_cold, FAST, pattern 2 (make array-extracted); either the write of cycle 33, read
+       back-to-back on the same column, did not take, or the read failed
+     - high
+     - none yet; first the same deck with the default step control (as L1), then the write and
+       the read of that word with their nodes saved
+     - make array-extracted, group sf_cold-fast-p2 (doc/long_runs.md)
+     - open
 
 Crossings
 ---------

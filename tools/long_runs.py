@@ -158,9 +158,9 @@ def mc_table(folder):
         print("No group has run.\n")
         return
     runs_table(outs, "mc-long")
-    print("| bench | figure | corner | samples | failed | mean | sigma | mean - 4 sigma | abs(mean) + 4 sigma "
-          "| least | greatest | signoff's mean / sigma | netlist |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    print("| group | bench | figure | corner | samples | failed | mean | sigma | mean - 4 sigma "
+          "| abs(mean) + 4 sigma | least | greatest | signoff's mean / sigma | netlist |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     for out in outs:
         vals = values(out)
         for bench, (name, log, (row_mean, row_sigma)) in MC_FIGURES.items():
@@ -178,14 +178,15 @@ def mc_table(folder):
                     else:
                         xs.append(v)
                 if not xs:
-                    print("| %s | %s | %s | 0 | %d | | | | | | | | |" % (bench, name, corner, failed))
+                    print("| %s | %s | %s | %s | 0 | %d | | | | | | | | |" % (
+                        os.path.basename(out), bench, name, corner, failed))
                     continue
                 mean, sigma = mean_sigma(xs)
                 so = [vals.get((row, "%s, %s of %d samples" % (corner, stat, len(runs))), ("-", ""))
                       for row, stat in ((row_mean, "mean"), (row_sigma, "sigma"))]
                 so_text = " / ".join("%.2f" % float(v[0]) if v[0] != "-" else "-" for v in so)
-                print("| %s | %s | %s | %d | %d | %.2f | %.2f | %.2f | %s | %.2f | %.2f | %s | %s |" % (
-                    bench, name, corner, len(xs), failed, mean, sigma, mean - 4 * sigma,
+                print("| %s | %s | %s | %s | %d | %d | %.2f | %.2f | %.2f | %s | %.2f | %.2f | %s | %s |" % (
+                    os.path.basename(out), bench, name, corner, len(xs), failed, mean, sigma, mean - 4 * sigma,
                     "%.2f" % (abs(mean) + 4 * sigma) if bench == "sa_offset" else "",
                     min(xs), max(xs), so_text, so[0][1] or "-"))
     print()

@@ -167,3 +167,14 @@ Each failure met while designing, with its cause and its fix, block by block.
   added its own supply to each ss_hot group, so the -40 C crossing also ran patterns 0 and 1 at
   1.45 V, -40 C. Fix: every point of the target spells out vdd, vdda and temp (as `make` does);
   the two groups run before the fix were stopped after their three asked-for runs.
+- **array_rw read word 29 as 0xFF for 0x5D at the ff, 125 C, 1.62 V crossing (FAST, pattern 2:
+  3 bits).** Cause: the loosened step control of the bit-error decks (trtol 14, device bypass),
+  as in wake at sf_cold: the same deck and extraction with the default step control reads every
+  word right (0 bits; 740 s of analysis against 444 s), run by hand in build/diag. Fix: none in
+  the design; array_rw still rests on the loose control, listed open in doc/design_review.rst.
+- **array_rw read word 24 (row 12 of the drawn slice) as 0x07 for 0xF8 at sf_cold, FAST,
+  pattern 2: 8 bits.** The word read is the complement that the cells held before word 24 was
+  written (cycle 33, followed at once by a read of row 3 on the same column), so either that
+  write did not take or the read of cycle 57 failed. Cause: not found; the deck ran with the
+  loosened step control, which gave L1's wrong word and wake's at sf_cold, but the rerun with the
+  default control was not made. Fix: none yet; listed open (L2 in doc/design_review.rst).
