@@ -36,9 +36,9 @@ committed).
    the others.
 3. **array-extracted, corners, pattern 2** (10 runs asked, 4 ran): ff_hot FAST and SAFE,
    fs_hot FAST and sf_cold FAST, `make ax/CORNER.SETTING CORES=1 PATTERNS=2`, 15:08 to 15:29.
-   **sf_cold FAST missed: 8 bits**, word 24 (row 12, the drawn slice) read 0x07 for 0xF8, the complement that
-   its cells held before it was written (review case L2; no rerun with the default step control
-   was left time for). The other three read every word right.
+   **sf_cold FAST missed: 8 bits**, word 24 (row 12, the drawn slice) read 0x07 for 0xF8, the
+   complement that its cells held before it was written (review case L2; no rerun with the
+   default step control was left time for). The other three read every word right.
 4. **mc-long, SA** (group `sa`, then `sa-seed2`): what time was left, 6 samples at each corner
    (seed 1) and 4 more (`MC_SEED=2`, samples 20001 to 20004), 15:19 to 15:32. Samples 1 to 6 at
    tt and ss_hot repeat CI's own first six exactly (same seeds), so the new draws are the other
@@ -55,7 +55,8 @@ Two groups of the first round (ss -40 C) and both ff -40 C groups ran under the 
 form, in which signoff added the row bit_errors_1v45's 1.45 V supply to each point at that
 corner; those extra points (patterns 0 and 1 at 1.45 V, -40 C: outside every range) were
 stopped, the ss ones 4 minutes in and the ff ones as they started, which is why those four
-groups end with exit 143 and print no rows (doc/failures.md). Their asked-for runs all finished; the tables read each run's own log.
+groups end with exit 143 and print no rows (doc/failures.md). Their asked-for runs all
+finished; the tables read each run's own log.
 
 ## Not run here
 
