@@ -84,7 +84,9 @@ mV. Read SNM with the wordline on and both bitlines at VDD; write margin is the 
 rising from 0 V, at which the cell no longer flips. In the specification's form (worst mean
 less four times the worst sigma over the corners): read SNM 284 mV (limit 60), write margin
 512 mV (limit 100). The read butterfly at tt with its square: doc/snm_butterfly_tt.png.
-LONG_MC
+The long Monte Carlo run (`make mc-long`, 1,000 samples a corner, schematic, doc/long_runs.md)
+gives read SNM mean - 4 sigma 290 mV at worst (sf_cold) and write margin 506 mV (fs_hot); the
+least single samples are 293 and 511 mV.
 
 ## Standby and energy
 
@@ -115,8 +117,13 @@ The drawn slice: doc/tr_colslice.png.
 
 ## Reads at ss_hot
 
-doc/read_ss_hot.png: a FAST and a SAFE read at ss_hot (WL, BL and BLB, SAE, Q).
+doc/read_fast_ss_hot.png and doc/read_safe_ss_hot.png: a FAST and a SAFE read at ss_hot (WL, BL and BLB,
+SAE, Q), read_timing's deck of the CI run of 909ab4b rerun with those lines saved (tools/plots.py).
 
 ## Runs
 
-CIRUN
+CI: `.ci/run` on a clean clone of commit 909ab4b with an empty HOME, 2026-12-25 (the README's
+Results name it and any later run). The circuits and benches of the figures marked CI have not
+changed since, but for comments and for read_energy, which now also writes after its reads
+window (its read figure is the same, 7.41649 pJ, in the `signoff sim` run that gave the write
+energy). `signoff sim` runs: one bench at one corner on this machine, 2026-12-25.

@@ -46,6 +46,12 @@ committed).
    ff_hot on 6 samples (13.8 mV); six samples fix a sigma only within a factor of about two
    (0.6 to 2.5 times it, 95 %), and the second draw gives 9.7 mV there.
 
+5. **mc-long, SA at tt, 400 samples** (a separate run, 2 cores, in build/mc_sa_tt): `signoff sim
+   signoff/tittle_ram.toml sa_offset --corner tt --samples 400 -j 2` on commit 0b33e35 (the same
+   design), 14:42 to 15:35 UTC: samples 1 to 400 of the 1,000 that the target draws at tt. Sigma
+   7.49 mV, mean -0.57 mV (abs(mean) + 4 sigma 30.5 mV against 50), least and greatest -21.0 and
+   +21.9 mV; no search ended at its bound; latch memory 0.098 mV at most. All four SA rows met.
+
 The plots' runs (tools/plots.py): one nominal snm run at tt (build/plots/snm_tt), and the
 read_timing deck and netlist of the sign-off report of 909ab4b rerun once at ss_hot in each
 setting with the plotted lines saved (build/plots/read_fast, read_safe; 2.88395 and 4.13462 ns,
@@ -65,9 +71,10 @@ finished; the tables read each run's own log.
   CI run of 909ab4b (README, Results). They were not rerun.
 - **Pattern 2 at tt and ss_hot, FAST**: CI's row address_pattern runs these (0 bits, 909ab4b).
 - **Pattern 2 at tt, ss_hot, sf_cold and fs_hot, SAFE**: no time was left before 15:35.
-- **sa_offset at 1,000 samples a corner**: 10 samples a corner ran (item 4); at about 12 s of a
-  core a sample, 1,000 at five corners is some 1,000 core-minutes, more than the whole window.
-  CI's 100 samples at tt and ss_hot (sigma 7.38 and 7.18 mV) stay the SA's figures.
+- **sa_offset at 1,000 samples a corner**: 400 ran at tt (item 5) and 10 at each other corner
+  (item 4); at about 12 s of a core a sample, 1,000 at five corners is some 1,000 core-minutes,
+  more than the whole window. CI's 100 samples at tt and ss_hot (sigma 7.38 and 7.18 mV) and the
+  400 at tt stay the SA's figures.
 - **The default step control at sf_cold, FAST, pattern 2** (L2's first step).
 
 ## What the results say
