@@ -129,7 +129,7 @@ the 32 words with two data backgrounds (0x00/0xFF and the address-unique word), 
 then FAST; it drives SPEED itself, changing it only between idle cycles, and reports done, fail,
 the first failing address and its setting. Its pins to the macro launch at the falling clock
 edge, so the macro's 0.5 ns setup and hold have 5 ns each. tb/tb_march.sv runs it on the timed
-model at all five corners (tb/bist_sim.sh, bench bist_sim): it checks every access against its
+model at all five corners (tb/logic_sim.sh, bench bist_sim): it checks every access against its
 own March stream, the counts of reads and writes, SPEED, the pin timing, a pass with one model
 bit stuck (the engine must fail at word 13), and X on any output after reset. flow/ takes it
 through the kit's stock OpenROAD flow on sky130hd at 10 ns (bench bist_flow, `make flow`).

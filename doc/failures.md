@@ -177,7 +177,7 @@ Each failure met while designing, with its cause and its fix, block by block.
   unpacked array. Fix: the bench clears bit 2 again on every change of word 13.
 - **An engine that launched at the rising edge passed tb_march** (the model only printed its
   hold warnings). Fix: the bench counts every pin change within 0.5 ns of a CLK rise, and
-  tb/bist_sim.sh counts the model's warnings as failures too.
+  tb/logic_sim.sh counts the model's warnings as failures too.
 
 ## The timed model and model_match
 - **The model's delays read -1 for every corner** (in a first Icarus run). Cause: Icarus 13
