@@ -123,13 +123,13 @@ def _runs(sign):
     return runs
 
 
-def lobe_squares(qr, qbr, qbl, ql):
-    """Largest squares (volts) in the two lobes of a butterfly.
+def lobes(qr, qbr, qbl, ql):
+    """Each lobe of a butterfly as (sign, side, corner): sign 1 where the left-half curve lies
+    above the other, -1 below; side of its largest square (volts); the square's lower-left
+    corner (Q, QB).
 
     qr, qbr: right half, Q forced and QB read (curve QB = fR(Q)).
     qbl, ql: left half, QB forced and Q read (curve Q = fL(QB)).
-    Returns (side_1, side_2) for the lobe where the left-half curve lies above the other and
-    for the lobe where it lies below; a missing lobe gives 0.
     """
     qr, qbr, qbl, ql = (np.asarray(a, dtype=float) for a in (qr, qbr, qbl, ql))
     span = max(qr.max() - qr.min(), qbl.max() - qbl.min())
@@ -149,10 +149,22 @@ def lobe_squares(qr, qbr, qbl, ql):
     u = u[(u >= lo) & (u <= hi)]
     d = np.interp(u, ub, vb) - np.interp(u, ua, va)
     sign = np.where(d > TOUCH_V, 1, np.where(d < -TOUCH_V, -1, 0))
-    runs = _runs(sign)
+    out = []
+    for start, stop, s in _runs(sign)[1:-1]:  # the end runs are the open tails, never lobes
+        k = start + int(np.abs(d[start:stop]).argmax())
+        # the square's diagonal runs along v from the lower curve, at u[k]
+        vlow = min(np.interp(u[k], ua, va), np.interp(u[k], ub, vb))
+        out.append((s, float(abs(d[k])) / SQRT2, ((vlow + u[k]) / SQRT2, (vlow - u[k]) / SQRT2)))
+    return out
+
+
+def lobe_squares(qr, qbr, qbl, ql):
+    """Largest squares (volts) in the two lobes of a butterfly: (side_1, side_2) for the lobe
+    where the left-half curve lies above the other and for the lobe where it lies below; a
+    missing lobe gives 0 (halves as in lobes)."""
     best = {1: 0.0, -1: 0.0}
-    for start, stop, s in runs[1:-1]:  # the end runs are the open tails, never lobes
-        best[s] = max(best[s], float(np.abs(d[start:stop]).max()) / SQRT2)
+    for s, side, _ in lobes(qr, qbr, qbl, ql):
+        best[s] = max(best[s], side)
     return best[1], best[-1]
 
 

@@ -152,26 +152,9 @@ def report_name(report):
 # ---------------------------------------------------------------- read butterfly
 
 def smaller_lobe_square(qr, qbr, qbl, ql):
-    """(side, lower-left corner) of the largest square in the smaller lobe (meas/snm.py's method)."""
-    span = max(qr.max() - qr.min(), qbl.max() - qbl.min())
-    ext = 2.0 * span
-    ax = np.concatenate(([qr[0] - ext], qr, [qr[-1] + ext]))
-    ay = np.concatenate(([qbr[0]], qbr, [qbr[-1]]))
-    by = np.concatenate(([qbl[0] - ext], qbl, [qbl[-1] + ext]))
-    bx = np.concatenate(([ql[0]], ql, [ql[-1]]))
-    ua, va = snm_meas._rotated(ax, ay)
-    ub, vb = snm_meas._rotated(bx, by)
-    u = np.union1d(ua, ub)
-    u = u[(u >= max(ua[0], ub[0])) & (u <= min(ua[-1], ub[-1]))]
-    d = np.interp(u, ub, vb) - np.interp(u, ua, va)
-    sign = np.where(d > snm_meas.TOUCH_V, 1, np.where(d < -snm_meas.TOUCH_V, -1, 0))
-    lobes = []
-    for start, stop, _ in snm_meas._runs(sign)[1:-1]:
-        k = start + int(np.abs(d[start:stop]).argmax())
-        lobes.append((abs(d[k]) / snm_meas.SQRT2, u[k], min(np.interp(u[k], ua, va), np.interp(u[k], ub, vb))))
-    side, uk, vlow = min(lobes)
-    # the lower end of the square's diagonal, back in the (Q, QB) plane
-    return side, ((vlow + uk) / snm_meas.SQRT2, (vlow - uk) / snm_meas.SQRT2)
+    """(side, lower-left corner) of the largest square in the smaller lobe (meas/snm.py)."""
+    _, side, corner = min(snm_meas.lobes(qr, qbr, qbl, ql), key=lambda lobe: lobe[1])
+    return side, corner
 
 
 def plot_butterfly(snm_dir, run_name):
