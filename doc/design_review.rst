@@ -185,13 +185,13 @@ with the figure of that run. "CI" is the ``.ci/run`` named in the README; "sim" 
      - open
    * - L2
      - array_rw read word 24 (row 12, the drawn slice) as its complement, 0x07 for 0xF8 (8 bits),
-       at sf_cold, FAST, pattern 2 (make array-extracted); either the write of cycle 33, read
-       back-to-back on the same column, did not take, or the read failed
-     - high
-     - none yet; first the same deck with the default step control (as L1), then the write and
-       the read of that word with their nodes saved
-     - make array-extracted, group sf_cold-fast-p2 (doc/long_runs.md)
-     - open
+       at sf_cold, FAST, pattern 2 (make array-extracted); the same deck with the default step
+       control reads every word right, so this too is the loosened control (as L1)
+     - medium
+     - as L1
+     - make array-extracted, group sf_cold-fast-p2 (doc/long_runs.md); the rerun by hand with
+       the default control (0 bits, 1,310 s of analysis against 616 s)
+     - open, as L1
 
 Crossings
 ---------

@@ -216,7 +216,7 @@ Each failure met while designing, with its cause and its fix, block by block.
   the design; array_rw still rests on the loose control, listed open in doc/design_review.rst.
 - **array_rw read word 24 (row 12 of the drawn slice) as 0x07 for 0xF8 at sf_cold, FAST,
   pattern 2: 8 bits.** The word read is the complement that the cells held before word 24 was
-  written (cycle 33, followed at once by a read of row 3 on the same column), so either that
-  write did not take or the read of cycle 57 failed. Cause: not found; the deck ran with the
-  loosened step control, which gave L1's wrong word and wake's at sf_cold, but the rerun with the
-  default control was not made. Fix: none yet; listed open (L2 in doc/design_review.rst).
+  written (cycle 33, followed at once by a read of row 3 on the same column). Cause: the
+  loosened step control again: the same deck and extraction with the default control reads every
+  word right (0 bits; 1,310 s of analysis against 616 s), run by hand. Fix: none in the design;
+  listed open with L1.

@@ -37,8 +37,10 @@ committed).
 3. **array-extracted, corners, pattern 2** (10 runs asked, 4 ran): ff_hot FAST and SAFE,
    fs_hot FAST and sf_cold FAST, `make ax/CORNER.SETTING CORES=1 PATTERNS=2`, 15:08 to 15:29.
    **sf_cold FAST missed: 8 bits**, word 24 (row 12, the drawn slice) read 0x07 for 0xF8, the
-   complement that its cells held before it was written (review case L2; no rerun with the
-   default step control was left time for). The other three read every word right.
+   complement that its cells held before it was written (review case L2). The same deck and
+   extraction with the default step control reads every word right: 0 bits, 1,310 s of analysis
+   against 616 s (run by hand after the target's runs, 15:34 to 16:00 UTC, beside CI). The
+   other three read every word right.
 4. **mc-long, SA** (group `sa`, then `sa-seed2`): what time was left, 6 samples at each corner
    (seed 1) and 4 more (`MC_SEED=2`, samples 20001 to 20004), 15:19 to 15:32. Samples 1 to 6 at
    tt and ss_hot repeat CI's own first six exactly (same seeds), so the new draws are the other
@@ -75,7 +77,6 @@ finished; the tables read each run's own log.
   (item 4); at about 12 s of a core a sample, 1,000 at five corners is some 1,000 core-minutes,
   more than the whole window. CI's 100 samples at tt and ss_hot (sigma 7.38 and 7.18 mV) and the
   400 at tt stay the SA's figures.
-- **The default step control at sf_cold, FAST, pattern 2** (L2's first step).
 
 ## What the results say
 
@@ -86,9 +87,10 @@ finished; the tables read each run's own log.
   (284 and 512 mV) and are schematic, as the rows ask.
 - Array: the three crossings inside the ranges and the two 1.45 V ones read every word right in
   every pattern and setting on the deck as it stands, except one run (L1) that the default step
-  control clears. At the corners, pattern 2 fails once, at sf_cold in FAST (L2), which no CI row
-  runs; it is open and high until it is either shown to be the step control or found in the
-  design.
+  control clears. At the corners, pattern 2 failed once, at sf_cold in FAST (L2), and the default step
+  control clears that run too. Three wrong reads so far (wake at sf_cold in CI, L1, L2) came
+  from the bit-error decks' loosened step control and none from the design; the control is not
+  trusted until the decks run on the default one, which costs about 1.7 times the analysis.
 - signoff calls every array_rw figure "on the schematic", though each of these runs holds the
   extraction of the drawn slice in all eight bits: its note names the blocks that have no layout
   (tr_ctrl, tr_timer, tr_rowdec, tr_dout, tr_cell and two more). The tables give the report's own
