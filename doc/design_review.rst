@@ -39,7 +39,8 @@ with the figure of that run. "CI" is the ``.ci/run`` named in the README; "sim" 
      - t_wake <= 30 ns, mirror lines < 100 fF each
      - wake bench (100 ns of SLEEP, access 19.5 ns after it, all words read back): row ``wake``
        at ss_hot, ff_hot, sf_cold
-     - missed in CI (0 bits at ss_hot and ff_hot, 8 at sf_cold: one read, word 25), a fault of the loosened step control: the same deck with the defaults reads every word right at sf_cold (run by hand); wake now keeps the defaults, not rerun in CI yet
+     - met (CI): 0 bits at ss_hot, ff_hot and sf_cold, on the default step control (the CI run
+       of 909ab4b read 8 bits wrong at sf_cold under the loosened control: doc/failures.md)
    * - DR4
      - the checkerboard cannot see rows that alias within a parity or data bits that short
      - high
@@ -86,7 +87,9 @@ with the figure of that run. "CI" is the ``.ci/run`` named in the README; "sim" 
      - low
      - pattern runs of 64 cycles; ``.ic`` with ``uic``; KLU
      - CI's own time and the cost table below
-     - **missed** the 75-minute aim (CI): 6640 s on 8 cores with the slice extracted (spec 5552 s, faults 1061 s), under the 120-minute limit; cost table below
+     - **missed** the 75-minute aim (CI): 5615 s on 8 cores with the slice extracted, the model
+       and the engine in (spec 5252 s, faults 329 s: every fault now on a short bench), under
+       the 120-minute limit; cost table below
    * - DR11
      - a clock running in SLEEP burns the flops' energy
      - medium
@@ -134,7 +137,10 @@ with the figure of that run. "CI" is the ``.ci/run`` named in the README; "sim" 
      - planted fault ``even_leg_off`` (bit 3's even mux leg held off) against
        ``read_energy_errors`` at tt, and the same patch as ``even_leg_off_dv`` against
        ``bl_diff_fast``
-     - met (CI) for the orders (0 bit errors in all array and wake runs but the one of DR3); the fault even_leg_off is a listed miss of read_energy_errors (the off leg couples +-24 mV into the floating data lines, which a nominal SA reads); even_leg_off_dv caught by bl_diff_fast
+     - met (CI): 0 bit errors in all array and wake runs; even_leg_off caught by
+       read_energy_errors (1 bit, in the read-back after read_energy's writes; the reads before
+       it still pass, the off leg coupling +-24 mV into the floating data lines), and
+       even_leg_off_dv by bl_diff_fast (18.7 mV)
    * - R2
      - the SA rows judged spread only: a stuck SA gives sigma 0; a 60 mV systematic offset passed
      - medium
@@ -267,28 +273,33 @@ array_rw and half_select therefore run with trtol = 14 and bypass: they
 cut read_energy's run at tt from 224 to 156 s and moved its figure by 0.7 % (8.075 to 8.129 pJ,
 each share within 1.7 %), far below what decides a read's data. The decks whose figures are
 times, differentials or energy keep the defaults, and so does wake, which read one word wrong
-at sf_cold with them in CI and right without (doc/failures.md). With the slice extracted and these options, a
+at sf_cold with them in CI and right without (doc/failures.md). The long runs found two more such wrong reads (L1, L2): the loosened control is
+not trusted, and the default one costs about 1.7 times the analysis. With the slice extracted and these options, a
 64-cycle array run took 594 to 596 s (6,319 to 6,417 points) with four runs at once.
 
 The whole ``.ci/run`` of the README's run, by bench (``make cost``: a run's time is its log's
-last write less its deck's; memory is rusage's largest ngspice size, printed by the macro decks)::
+last write less its deck's; memory is rusage's largest ngspice size, printed by the macro decks;
+the command benches, which the script does not read, are timed here from their folders' files:
+model_match 10 runs, 62 core-minutes, 6 minutes the longest; bist_flow 3 minutes; bist_sim and
+model_sim under a minute)::
 
     | bench | runs | core-minutes | longest run, min | peak memory, GB |
     |---|---|---|---|---|
-    | array_rw | 28 | 383 | 17.6 | 2.14 |
-    | half_select | 14 | 83 | 7.7 | 2.15 |
-    | sa_offset | 200 | 76 | 0.5 | - |
-    | read_timing | 17 | 53 | 3.7 | 2.14 |
-    | read_mc | 20 | 47 | 2.6 | 2.14 |
-    | ctrl_timer | 6 | 34 | 6.0 | 0.52 |
-    | wake | 3 | 22 | 8.5 | 2.14 |
-    | read_energy | 3 | 13 | 5.7 | 2.14 |
-    | write_margin | 500 | 12 | 0.1 | - |
-    | standby | 3 | 11 | 4.3 | 2.14 |
-    | rowdec | 5 | 9 | 2.0 | - |
-    | snm | 500 | 8 | 0.0 | - |
-    | sa_dout | 1 | 0 | 0.4 | - |
-    | all | 1300 | 751 | | |
+    | array_rw | 26 | 315 | 15.4 | 2.14 |
+    | half_select | 14 | 62 | 5.3 | 2.15 |
+    | sa_offset | 200 | 53 | 0.5 | - |
+    | read_timing | 17 | 44 | 3.1 | 2.14 |
+    | read_mc | 20 | 41 | 2.3 | 2.14 |
+    | ctrl_timer | 6 | 32 | 5.6 | 0.52 |
+    | wake | 3 | 27 | 10.6 | 2.14 |
+    | read_energy | 3 | 17 | 6.8 | 2.14 |
+    | decode | 10 | 10 | 1.4 | - |
+    | write_margin | 500 | 9 | 0.0 | - |
+    | standby | 3 | 9 | 3.3 | 2.14 |
+    | rowdec | 5 | 7 | 1.7 | - |
+    | snm | 500 | 6 | 0.0 | - |
+    | sa_dout | 1 | 0 | 0.2 | - |
+    | all | 1308 | 632 | | |
 
 The rows count the planted faults' runs with their bench (array_rw 26 + 2, read_energy 1 + 2, read_timing 16 + 1, standby 2 + 1).
 

@@ -52,15 +52,21 @@ marks a figure whose bench holds the extracted slices, "schematic" one that hold
 | own: read path under mismatch, FAST (R3): least differential / errors | >= 100 mV / 0 | 374 mV / 0 | ss_hot, sf_cold, 10 samples each | extracted | met |
 | own: SA offset on its real load: sigma / mean / abs(mean) + 4 sigma (R2) | 12.5 / +-50 / 50 mV | 7.38 / -0.83 / 30.4 mV | tt, ss_hot x 100 samples | extracted | met |
 | own: SA searches at the bound / latch memory (R2) | 0 / +-5 mV | 0 / 0.59 mV | every sample | extracted | met |
-| own: wake after 100 ns of SLEEP (DR3) | 0 | 0 at ss_hot and ff_hot; **8 bits at sf_cold** (0 with the default step control, run by hand on CI's deck) | ss_hot, ff_hot, sf_cold | extracted | **missed in this run**; the deck now keeps the default step control |
+| own: wake after 100 ns of SLEEP (DR3) | 0 | 0 | ss_hot, ff_hot, sf_cold | extracted | met |
 | own: IBIAS pin in SLEEP / headroom awake (DR1) | <= 10 nA / >= 350 mV | 0.29 nA / 826 mV | ff_hot / sf_cold | extracted | met |
 | own: standby with CLK running in SLEEP (DR11) | <= 15 uA | 0.319 uA | ff_hot | extracted | met |
 | own: block budgets: WL rise, Q driver, PRE_B rise (also at ss, -40 C), write pulse, DONE after SAE, capture | | 0.143 ns, 0.262 ns, 0.118 / 0.143 ns, 1.73 ns, 0.652 ns, 0 | worst corners | schematic | met |
 | slice: DRC, LVS, its write-read bench | 0 errors, matched, 0 | as required | tt, ss_hot, ff_hot | extracted | met (SIGNOFF PASS) |
-| planted faults | each caught | rows_aliased, q_bits_shorted, mirror_grounded, even_leg_off_dv caught; even_leg_off not caught by read_energy (listed miss) | | | 4 of 5 caught, one listed on signoff/pending |
+| planted faults | each caught | all 10 caught: rows_aliased, q_bits_shorted, mirror_grounded, even_leg_off, even_leg_off_dv, fast_pair_one_unit (macro), march_skip_r0 (engine), model_no_hold (model), macro_pins_untimed (engine SDC); blb_mcon_missing (slice) | | | met |
 
-Run: `.ci/run` on a clean clone of commit 909ab4b with an empty HOME, 2026-12-25 (6640 s on 8 cores: spec rows 5552 s, planted faults 1061 s);
-the slice's sign-off SIGNOFF PASS, the macro's SIGNOFF FAIL: the one row that failed off the pending list was wake at sf_cold, a fault of the loosened step control (doc/failures.md), mended after the run and not yet rerun in CI.
+Run: `.ci/run` on a clean clone of commit ca17d68 with an empty HOME, 2026-12-25 (5615 s on 8
+cores: spec rows 5252 s, planted faults 329 s). The slice's sign-off SIGNOFF PASS. The macro's
+SIGNOFF FAIL, on one item only: the pending row of even_leg_off, which that run caught (1 bit,
+read_energy_errors, by the read-back that read_energy gained with its writes), so the row had to
+go; it went in commit 1432df0, after which the planted faults alone were rerun on a clean clone
+(`signoff run --only faults`, FAULTS_RESULT). Every other row is met or on the pending list
+(read_energy). Its 575 figures that an earlier run (909ab4b) also made are equal to that run's
+but one, wake at sf_cold, 8 bits then and 0 now.
 
 ## The drawn column slice
 

@@ -122,8 +122,7 @@ SAE, Q), read_timing's deck of the CI run of 909ab4b rerun with those lines save
 
 ## Runs
 
-CI: `.ci/run` on a clean clone of commit 909ab4b with an empty HOME, 2026-12-25 (the README's
-Results name it and any later run). The circuits and benches of the figures marked CI have not
-changed since, but for comments and for read_energy, which now also writes after its reads
-window (its read figure is the same, 7.41649 pJ, in the `signoff sim` run that gave the write
-energy). `signoff sim` runs: one bench at one corner on this machine, 2026-12-25.
+CI: `.ci/run` on a clean clone of commit ca17d68 with an empty HOME, 2026-12-25 (README,
+Results). Its figures equal those of the earlier CI run of 909ab4b in every row that both ran,
+but wake at sf_cold (0 bits now); the plots that name 909ab4b show the same figures.
+`signoff sim` runs: one bench at one corner on this machine, 2026-12-25.
