@@ -60,15 +60,16 @@ marks a figure whose bench holds the extracted slices, "schematic" one that hold
 | planted faults | each caught | all 10 caught: rows_aliased, q_bits_shorted, mirror_grounded, even_leg_off, even_leg_off_dv, fast_pair_one_unit (macro), march_skip_r0 (engine), model_no_hold (model), macro_pins_untimed (engine SDC); blb_mcon_missing (slice) | | | met |
 
 Run: `.ci/run` on a clean clone of commit ca17d68 with an empty HOME, 2026-12-25 (5615 s on 8
-cores: spec rows 5252 s, planted faults 329 s). The slice's sign-off SIGNOFF PASS. The macro's
-SIGNOFF FAIL, on one item only: the pending row of even_leg_off, which that run caught (1 bit,
-read_energy_errors, by the read-back that read_energy gained with its writes), so the row had to
-go; it went in commit 1432df0. On a clean clone of that commit, `signoff run --only faults` was
-started: eight faults were each caught again (even_leg_off by 1 bit, as before), with no
-pending row of theirs left; its clean baseline (the whole spec once more) and model_no_hold
-(caught in the whole run) were stopped unfinished for time, so that commit has no whole run. Every other row is met or on the pending list
-(read_energy). Its 575 figures that an earlier run (909ab4b) also made are equal to that run's
-but one, wake at sf_cold, 8 bits then and 0 now.
+cores: spec rows 5252 s, planted faults 329 s). The slice's sign-off: SIGNOFF PASS. The macro's:
+SIGNOFF FAIL on one item only, the pending row of even_leg_off, which that run caught (1 bit of
+read_energy_errors, in the read-back that read_energy gained with its writes), so the row had to
+go. Every other row is met or on the pending list (read_energy). Of its figures, the 575 that the
+earlier run of 909ab4b also made equal that run's but one: wake at sf_cold, 8 bits then, 0 now.
+
+The row went in commit 1432df0. On a clean clone of that commit `signoff run --only faults` was
+started: eight faults were each caught again (even_leg_off by 1 bit, as before); its clean
+baseline (the whole spec once more) and model_no_hold (caught in the whole run) were stopped
+unfinished for time, so that commit has no whole run of its own.
 
 ## The drawn column slice
 
