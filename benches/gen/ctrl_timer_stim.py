@@ -25,7 +25,8 @@ EDGES = [
     (280, False, 1, 0, 0b10110, 0b01101001),  # read, quiet inputs
     (290, False, 0, 0, 0b10110, 0b01101001),  # idle, quiet inputs
 ]
-REST = 55.0                     # SLEEP: every input at 0 until 5 ns before the wake's edge
+SLEEP_EDGE = 50                 # the write after which SLEEP rises
+REST = SLEEP_EDGE + 5.0         # then every input at 0 until 5 ns before the wake's edge
 CLK = [2] + list(range(10, 151, 10)) + [270, 280, 290]
 PINS = ["ce", "we"] + [f"a{i}" for i in range(5)] + [f"d{i}" for i in range(8)]
 
@@ -42,7 +43,7 @@ def level(edge, pin):
 def steps(pin):
     """(time ns, level) changes of one input."""
     out, prev_t = [], None
-    for k, e in enumerate(EDGES):
+    for e in EDGES:
         t, windowed, v = e[0], e[1], level(e, pin)
         before = (t - 5.0) if prev_t is not None else None
         if windowed:
@@ -52,7 +53,7 @@ def steps(pin):
         else:
             out.append((before, v))
         prev_t = t
-        if t == 50:
+        if t == SLEEP_EDGE:
             out.append((REST, 0))
     return out
 
