@@ -530,21 +530,16 @@ def read_energy():
     # 0x00 (words 30, 28), so that a dead even data line shows whether its SA holds Q, flips it
     # or settles to a fixed level
     cyc += [Cycle("R", w) for w in (0, 0, 30, 28)]
-    # writes: word 0 <- 0xAA, word 31 <- 0x55, word 0 <- 0x55, ...; read both back
+    # writes: each the complement of what its word holds (word 0, word 31, word 0, ...); then
+    # both words read back
     wr0 = len(cyc)
+    held = dict(enumerate(words))
     for k in range(9):
         w = 0 if k % 2 == 0 else 31
-        cyc.append(Cycle("W", w, (0xAA if (k // 2) % 2 == 0 else 0x55) ^ (0xFF if w else 0)))
-    final = {c.w: c.data for c in cyc if c.op == "W"}
+        held[w] = ~held[w] & 0xFF
+        cyc.append(Cycle("W", w, held[w]))
     cyc += [Cycle("R", 0), Cycle("R", 31)]
-    mem = dict(enumerate(words))
-    reads = []
-    for k, c in enumerate(cyc):
-        if c.op == "W":
-            mem[c.w] = c.data
-        elif c.op == "R":
-            reads.append((k, mem[c.w]))
-    assert mem[0] == final[0] and mem[31] == final[31]
+    reads = [(k, (held if k > wr0 else words)[c.w]) for k, c in enumerate(cyc) if c.op == "R"]
     ta, tb = edge_time(3) - 1.0, edge_time(11) - 1.0
     wa, wb = edge_time(wr0 + 1) - 1.0, edge_time(wr0 + 9) - 1.0
     body = ["let vh = v(vdd)[0] / 2", "let vs = v(vdd)[0]", "let pib = v(ibias) * i(vibm)"]
