@@ -98,7 +98,7 @@ def mean_sigma(xs):
     return mean, sigma
 
 
-def runs_table(outs, title):
+def runs_table(outs):
     print("| out folder | commit | start (UTC) | end (UTC) | cores | exit | signoff's rows |")
     print("|---|---|---|---|---|---|---|")
     for out in outs:
@@ -110,13 +110,22 @@ def runs_table(outs, title):
     print()
 
 
-def array_table(folder):
+def groups(folder, target):
+    """The target's out folders (one a group, each with its .run file), after their heading and
+    their table of runs."""
     outs = sorted(p[:-4] for p in glob.glob(os.path.join(folder, "*.run")))
-    print("### make array-extracted (%d groups)\n" % len(outs))
+    print("### make %s (%d groups)\n" % (target, len(outs)))
     if not outs:
         print("No group has run.\n")
+    else:
+        runs_table(outs)
+    return outs
+
+
+def array_table(folder):
+    outs = groups(folder, "array-extracted")
+    if not outs:
         return
-    runs_table(outs, "array-extracted")
     print("| group | corner | temp (C) | vdd = vdda (V) | setting | pattern | bit errors | analysis (min) | netlist |")
     print("|---|---|---|---|---|---|---|---|---|")
     total = errors = missing = 0
@@ -152,12 +161,9 @@ def array_table(folder):
 
 
 def mc_table(folder):
-    outs = sorted(p[:-4] for p in glob.glob(os.path.join(folder, "*.run")))
-    print("### make mc-long (%d groups)\n" % len(outs))
+    outs = groups(folder, "mc-long")
     if not outs:
-        print("No group has run.\n")
         return
-    runs_table(outs, "mc-long")
     print("| group | bench | figure | corner | samples | failed | mean | sigma | mean - 4 sigma "
           "| abs(mean) + 4 sigma | least | greatest | signoff's mean / sigma | netlist |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
