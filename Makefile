@@ -8,7 +8,7 @@ DECKS   := benches/array_rw.sp benches/read_timing.sp benches/read_mc.sp benches
            benches/wake.sp benches/standby.sp benches/read_energy.sp
 
 .PHONY: all main test pytest signoff colslice layout plot plots sim decks crossings cost model flow \
-        setup clean array-extracted mc-long
+        setup clean array-extracted mc-long caphigh
 
 # the main job: the whole array, checkerboard and inverse, both settings, at typical
 all: main
@@ -41,7 +41,8 @@ sim: setup layout
 
 # the macro-level decks and ctrl_timer's sources are generated from their cycle lists; the
 # generated files are committed, and this target checks that they are current
-decks:
+decks: layout
+	signoff extract signoff/colslice.toml tr_colslice
 	$(PYTHON) benches/gen/macro_benches.py
 	$(PYTHON) benches/gen/ctrl_timer_stim.py
 	git diff --exit-code -- $(DECKS) benches/inc benches/blocks/inc
@@ -59,10 +60,26 @@ flow:
 	bash flow/run.sh
 
 # model/delays.svh for users: model_match's stage delays at the five corners, both settings
+# rows fail on a stale table: --collect takes the stages that every run printed, and fails on a missing one
 model: setup layout
-	signoff sim $(CONFIG) model_match --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --at speed=0,1 \
+	-signoff sim $(CONFIG) model_match --corner tt,ss_hot,ff_hot,sf_cold,fs_hot --at speed=0,1 \
 	    -j $(or $(CORES),2) --out build/model
 	$(PYTHON) benches/model_match.py --collect build/model/spec/model_match
+
+# read_timing's rows at ss_hot on the slice's extraction with every wiring capacitor x CAP_HIGH:
+# signoff's extraction stays nominal at every corner (signoff/pending, row caphigh). 1.19 is the
+# kit's sw_fox_cap at its cap-high corner (1 + 0.19 corner_factor: four sigma of its 0.0475
+# spread). Not taken: sw_li_cap, 2.55 there, against a spread of 10 %.
+CAP_HIGH := 1.19
+CH_OUT   := build/caphigh
+caphigh: setup layout
+	@mkdir -p $(CH_OUT)
+	signoff extract signoff/colslice.toml tr_colslice
+	$(PYTHON) tools/caphigh.py --factor $(CAP_HIGH) build/extracted/tr_colslice.spice \
+	    $(CH_OUT)/tr_colslice.spice $(CH_OUT)/tittle_ram.toml
+	rm -rf $(CH_OUT)/run
+	signoff sim $(CH_OUT)/tittle_ram.toml read_timing --corner ss_hot --samples 0 \
+	    -j 2 --out $(CH_OUT)/run
 
 # installs what the targets use on a fresh machine of this kind
 setup:

@@ -2,7 +2,8 @@
 """model_match: the timed model's access time against a whole-macro read of the same run.
 
 Run by signoff as a command bench (one corner and setting a run), or with --collect to write
-model/delays.svh from the runs of `make model`.
+model/delays.svh from the stage figures that the runs of `make model` printed. The model is
+compiled against model/delays.svh as it ships: a stale table shows in stage_drift_pct.
 """
 import os
 import re
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 STAGES = ["clk_go", "go_wlen", "wlen_sae", "sae_dout", "dout_q"]
 CORNERS = ["tt", "ss_hot", "ff_hot", "sf_cold", "fs_hot"]
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$")
+WHICH = re.compile(r"^stages of ([a-z_]+), speed ([01])$", re.M)
 
 
 def figures(text):
@@ -64,6 +66,7 @@ def svh(delays, source):
              "// CLK->GO, GO->WLEN (decoder replica), WLEN->SAE, SAE->DOUT, DOUT->Q into cq.", ""]
     for s in STAGES:
         lines.append(f"function automatic real t_{s}(input string corner, input bit fast);")
+        lines.append("  // corner                              FAST     SAFE")
         for c in CORNERS:
             f, sf = delays.get((c, True)), delays.get((c, False))
             if f or sf:
@@ -78,9 +81,11 @@ def svh(delays, source):
 
 
 def model_access(run, corner, fast):
-    """The model's CLK-to-Q in Icarus, with the delays of this run."""
+    """The model's CLK-to-Q in Icarus and its stages, as compiled from model/delays.svh."""
+    if (run / "delays.svh").exists():
+        sys.exit(f"model_match: {run}/delays.svh would shadow model/delays.svh")
     binary = run / "access.vvp"
-    r = subprocess.run(["iverilog", "-g2012", "-o", str(binary), f"-I{run}",
+    r = subprocess.run(["iverilog", "-g2012", "-o", str(binary), f"-I{ROOT / 'model'}",
                         f"-DCORNER=\"{corner}\"", f"-DFAST={int(fast)}",
                         str(ROOT / "model/tittle_ram.sv"), str(ROOT / "benches/model/access_tb.sv")],
                        cwd=run, capture_output=True, text=True)
@@ -89,9 +94,9 @@ def model_access(run, corner, fast):
     r = subprocess.run(["vvp", "-n", str(binary)], cwd=run, capture_output=True, text=True)
     (run / "access.log").write_text(r.stdout + r.stderr)
     fig = figures(r.stdout)
-    if r.returncode != 0 or "t_model_ns" not in fig:
+    if r.returncode != 0 or not all(f"{s}_ns" in fig for s in ["t_model"] + STAGES):
         sys.exit("model_match: the model's read failed\n" + r.stdout + r.stderr)
-    return fig["t_model_ns"]
+    return fig["t_model_ns"], {s: fig[f"{s}_ns"] for s in STAGES}
 
 
 def run_corner():
@@ -117,8 +122,15 @@ def run_corner():
 
     d = {"clk_go": ctrl["clk_go_ns"], "go_wlen": ctrl["go_wlen_ns"], "wlen_sae": ctrl["wlen_sae_ns"],
          "sae_dout": col["sae_dout_ns"], "dout_q": col["dout_q_ns"]}
-    (run / "delays.svh").write_text(svh({(corner, fast): d}, f"this run ({corner})"))
-    t_model = model_access(run, corner, fast)
+    # --collect reads the corner, the setting and the stages from these lines
+    print(f"stages of {corner}, speed {int(fast)}")
+    for s in STAGES:
+        print(f"{s}_ns = {d[s]:.4f}")
+    sys.stdout.flush()
+
+    t_model, ship = model_access(run, corner, fast)
+    drift = {s: (ship[s] - d[s]) / d[s] * 100 for s in STAGES}
+    worst = max(STAGES, key=lambda s: abs(drift[s]))
 
     # the whole macro: read_timing's deck, run again here on this run's netlist
     macro = deck("benches/read_timing.sp",
@@ -129,8 +141,8 @@ def run_corner():
     if mac["read_errors"] != 0:
         sys.exit(f"model_match: the macro read {mac['read_errors']:g} bits wrong")
 
-    for s in STAGES:
-        print(f"{s}_ns = {d[s]:.4f}")
+    print(f"stage off most: {worst}, model/delays.svh {ship[worst]:.4f} ns, this run {d[worst]:.4f} ns")
+    print(f"stage_drift_pct = {drift[worst]:.2f}")
     print(f"dv_sae_mv = {col['dv_sae_mv']:.1f}")
     print(f"t_model_ns = {t_model:.4f}")
     print(f"t_macro_ns = {mac['t_access_ns']:.4f}")
@@ -138,21 +150,24 @@ def run_corner():
 
 
 def collect(outs):
-    """model/delays.svh from the run folders of `make model`."""
+    """model/delays.svh from the printed output of the runs of `make model`."""
     delays = {}
     for log in sorted(log for out in outs for log in Path(out).glob("**/command.log")):
-        fig = figures(log.read_text())
-        run = log.parent
-        corner = next((c for c in CORNERS if f"/{c}" in str(run)), None)
-        if corner is None or not all(f"{s}_ns" in fig for s in STAGES):
+        text = log.read_text()
+        fig, which = figures(text), WHICH.findall(text)
+        if len(which) != 1 or which[0][0] not in CORNERS or not all(f"{s}_ns" in fig for s in STAGES):
             sys.exit(f"model_match --collect: {log} is not a whole run")
-        fast = "speed=0" not in str(run) and "speed_0" not in str(run)
-        delays[(corner, fast)] = {s: fig[f"{s}_ns"] for s in STAGES}
+        key = (which[0][0], which[0][1] == "1")
+        if key in delays:
+            sys.exit(f"model_match --collect: two runs of {key[0]}, speed {int(key[1])}")
+        delays[key] = {s: fig[f"{s}_ns"] for s in STAGES}
     want = {(c, f) for c in CORNERS for f in (True, False)}
     if set(delays) != want:
         sys.exit(f"model_match --collect: missing runs {sorted(want - set(delays))}")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip()
+    if not commit:
+        sys.exit("model_match --collect: no git commit to name in model/delays.svh")
     (ROOT / "model/delays.svh").write_text(svh(delays, f"`make model` on commit {commit}") + "\n")
 
 

@@ -18,6 +18,15 @@ XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} 
 XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends tr_ctrl_nand2
 
+.subckt tr_ctrl_nand3 A B C Y VDD VSS wn=1.26 wp=0.84 lp=0.2
+XNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB n1 B n2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNC n2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends tr_ctrl_nand3
+
 .subckt tr_ctrl_nor2 A B Y VDD VSS wn=0.42 wp=1.12
 XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -25,15 +34,20 @@ XPA p1 A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} 
 XPB Y B p1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends tr_ctrl_nor2
 
-* OAI21: Y = /((A1 + A2).B)
-.subckt tr_ctrl_oai21 A1 A2 B Y VDD VSS wn=0.84 wp=0.84
-XNA1 Y A1 n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XNA2 Y A2 n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XNB  n1 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XPA1 p1 A1 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XPA2 Y A2 p1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XPB  Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends tr_ctrl_oai21
+* Sleep latch: Y = /((EN + S).(SLI + CLK.S)), S = /Y fed back; the CLK.S branch holds S high
+* through a CLK-high phase in which SLEEP falls (R6)
+.subckt tr_ctrl_slpl EN SLI CLK S Y VDD VSS wn=0.84 wp=0.84
+XNE  Y  EN  n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNS  Y  S   n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNL  n1 SLI VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNH  n1 S   n2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNC  n2 CLK VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XPE  p1 EN  VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPS  Y  S   p1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPL  Y  SLI p2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPH  p2 S   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPC  p2 CLK VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends tr_ctrl_slpl
 
 * Clocked inverter: Y = /A while EN = 1 (ENB = 0); minimum devices (a keeper).
 .subckt tr_ctrl_cinv A Y EN ENB VDD VSS
@@ -53,12 +67,13 @@ XP A ENB Y VDD sky130_fd_pr__pfet_01v8 w={w} l=0.2 ad={0.29*w} as={0.29*w} pd={2
 * Static master-slave flop, positive edge; wo: output NMOS (PMOS 1.7 wo), wi: slave inverter.
 * input inverter: isolates the 1 kohm pin, ~30 ps of the 0.5 ns setup
 * node names are case-blind: qi, not q
-.subckt tr_ctrl_dff D CK CKB Q QB VDD VSS wo=0.42 wi=0.84
+* MB: D as captured, or as arriving while CK = 0
+.subckt tr_ctrl_dff D CK CKB Q QB MB VDD VSS wo=0.42 wi=0.84
 XI  D  dn VDD VSS tr_ctrl_inv
 XT1 dn m  CKB CK VDD VSS tr_ctrl_tg
-XM  m  mb VDD VSS tr_ctrl_inv wn=0.84 wp=1.4 $ drives the slave through TG2
-XF1 mb m  CK CKB VDD VSS tr_ctrl_cinv
-XT2 mb s  CK CKB VDD VSS tr_ctrl_tg w=0.84
+XM  m  MB VDD VSS tr_ctrl_inv wn=0.84 wp=1.4 $ drives the slave through TG2
+XF1 MB m  CK CKB VDD VSS tr_ctrl_cinv
+XT2 MB s  CK CKB VDD VSS tr_ctrl_tg w=0.84
 XS  s  qi VDD VSS tr_ctrl_inv wn={wi} wp={1.7*wi}
 XF2 qi s  CKB CK VDD VSS tr_ctrl_cinv
 XQ  qi Q  VDD VSS tr_ctrl_inv wn={wo} wp={1.7*wo}
@@ -79,43 +94,52 @@ XF2 QN s  CKB CK VDD VSS tr_ctrl_cinv
 
 .subckt tr_ctrl CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP WLEN DONE
 + RA0 RA1 RA2 RA3 RAB0 RAB1 RAB2 RAB3 SEL SELB WR WEN DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7
-+ PRE_B GO SLPI VDD VSS
-* ---- sleep entry: SLPI = SLEEP.(EN + SLPI), EN = /(mb + GO) ----
-* an access that captured CE = 1 finishes before SLPI rises
++ PRE_B GO SLPI VDD VSS kck=0.5 kpre=0.65 wsel=1.2 wra=0.84 wrai=1.26
+* kck: clock drivers, 7 flops on CK (15 before the D clock)
+* kpre: PRE_B chain, 72 fF per rise measured (was 134: precharge PMOS 0.42, no DL precharge)
+* wsel: SEL/SELB, 8 mux legs of 0.6 um and wire, 69 fF per rise
+* wra, wrai: RA/RAB, two predecoder NAND2 and wire, 13 fF per rise
+* ---- sleep: SLPI = (EN + SLPI).(SLEEP + CLK.SLPI), EN = /(mb + GO) ----
+* an access that captured CE = 1 finishes before SLPI rises; SLPI falls only with CLK low,
+* so SLEEP falling in a CLK-high phase cannot raise CK mid-phase (R6)
 XSL1 SLEEP sl1 VDD VSS tr_ctrl_inv
 XSL2 sl1 sli VDD VSS tr_ctrl_inv
 XEN  mbgo GO en VDD VSS tr_ctrl_nor2
-XSLA en SLPI sli slpb VDD VSS tr_ctrl_oai21
+XSLA en sli CLK SLPI slpb VDD VSS tr_ctrl_slpl
 XSLB slpb SLPI VDD VSS tr_ctrl_inv wn=0.84 wp=1.4 $ to the timer and back into the loop
-* ---- clock: CKB = /(CLK.SLPB), CK = /CKB; 15 flops, ~60 fF each ----
+* ---- clock: CKB = /(CLK.SLPB), CK = /CKB; address, WE and CE flops ----
 * CKB high in standby: NAND PMOS L 0.15
-XCG  CLK slpb CKB VDD VSS tr_ctrl_nand2 wn=4 wp=3 lp=0.15
-XCK  CKB CK VDD VSS tr_ctrl_inv wn=3 wp=5.4
+XCG  CLK slpb CKB VDD VSS tr_ctrl_nand2 wn={4*kck} wp={3*kck} lp=0.15
+XCK  CKB CK VDD VSS tr_ctrl_inv wn={3*kck} wp={5.4*kck}
+* ---- D clock: CKDB = /(CLK.WE.SLPB), WE from the WE flop's master: a read clocks no D flop ----
+* the master is transparent while CK is low and holds WE through the high phase: no glitch
+XCDG CLK wem slpb CKDB VDD VSS tr_ctrl_nand3 wn=3 wp=1.5 lp=0.15 $ 8 flops, ~30 fF
+XCDK CKDB CKD VDD VSS tr_ctrl_inv wn=1.5 wp=2.7
 * ---- flops ----
-XFA0 A0 CK CKB SEL SELB VDD VSS tr_ctrl_dff wo=2 $ SEL/SELB: ~72 fF each (8 mux legs + wire)
-XFA1 A1 CK CKB RA0 RAB0 VDD VSS tr_ctrl_dff wo=1.26 wi=1.68 $ RA/RAB: ~18 fF each (two predecoder NAND2 + wire)
-XFA2 A2 CK CKB RA1 RAB1 VDD VSS tr_ctrl_dff wo=1.26 wi=1.68
-XFA3 A3 CK CKB RA2 RAB2 VDD VSS tr_ctrl_dff wo=1.26 wi=1.68
-XFA4 A4 CK CKB RA3 RAB3 VDD VSS tr_ctrl_dff wo=1.26 wi=1.68
-XFWE WE CK CKB WR wrb VDD VSS tr_ctrl_dff wo=0.42
-XFD0 D0 CK CKB DIN0 db0 VDD VSS tr_ctrl_dff wo=0.42 $ DIN: one write driver, ~5 fF
-XFD1 D1 CK CKB DIN1 db1 VDD VSS tr_ctrl_dff wo=0.42
-XFD2 D2 CK CKB DIN2 db2 VDD VSS tr_ctrl_dff wo=0.42
-XFD3 D3 CK CKB DIN3 db3 VDD VSS tr_ctrl_dff wo=0.42
-XFD4 D4 CK CKB DIN4 db4 VDD VSS tr_ctrl_dff wo=0.42
-XFD5 D5 CK CKB DIN5 db5 VDD VSS tr_ctrl_dff wo=0.42
-XFD6 D6 CK CKB DIN6 db6 VDD VSS tr_ctrl_dff wo=0.42
-XFD7 D7 CK CKB DIN7 db7 VDD VSS tr_ctrl_dff wo=0.42
+XFA0 A0 CK CKB SEL SELB ma0 VDD VSS tr_ctrl_dff wo={wsel}
+XFA1 A1 CK CKB RA0 RAB0 ma1 VDD VSS tr_ctrl_dff wo={wra} wi={wrai}
+XFA2 A2 CK CKB RA1 RAB1 ma2 VDD VSS tr_ctrl_dff wo={wra} wi={wrai}
+XFA3 A3 CK CKB RA2 RAB2 ma3 VDD VSS tr_ctrl_dff wo={wra} wi={wrai}
+XFA4 A4 CK CKB RA3 RAB3 ma4 VDD VSS tr_ctrl_dff wo={wra} wi={wrai}
+XFWE WE CK CKB WR wrb wem VDD VSS tr_ctrl_dff wo=0.42
+XFD0 D0 CKD CKDB DIN0 db0 md0 VDD VSS tr_ctrl_dff wo=0.42 $ DIN: one write driver, ~5 fF
+XFD1 D1 CKD CKDB DIN1 db1 md1 VDD VSS tr_ctrl_dff wo=0.42
+XFD2 D2 CKD CKDB DIN2 db2 md2 VDD VSS tr_ctrl_dff wo=0.42
+XFD3 D3 CKD CKDB DIN3 db3 md3 VDD VSS tr_ctrl_dff wo=0.42
+XFD4 D4 CKD CKDB DIN4 db4 md4 VDD VSS tr_ctrl_dff wo=0.42
+XFD5 D5 CKD CKDB DIN5 db5 md5 VDD VSS tr_ctrl_dff wo=0.42
+XFD6 D6 CKD CKDB DIN6 db6 md6 VDD VSS tr_ctrl_dff wo=0.42
+XFD7 D7 CKD CKDB DIN7 db7 md7 VDD VSS tr_ctrl_dff wo=0.42
 * ---- GO: CE flop cleared by DONE; no second rise before the next edge ----
 XRB  DONE rb VDD VSS tr_ctrl_inv
 XFCE CE CK CKB DONE rb gon mbgo VDD VSS tr_ctrl_dffr
 XG1  gon g1 VDD VSS tr_ctrl_inv wn=0.42 wp=0.7 $ weak on purpose: GO trails the last RA edge
 XG2  g1 g2 VDD VSS tr_ctrl_inv wn=1.26 wp=2.1
 XG3  g2 GO VDD VSS tr_ctrl_inv wn=1.26 wp=2.1 $ timer, DECRDY replica (~15 fF)
-* ---- PRE_B = GO buffered (DR5): 134 fF, edges <= 0.15 ns at ss_hot; three stages, as GO ----
-XPB0 gon pb0 VDD VSS tr_ctrl_inv wn=1.68 wp=3.4
-XPB1 pb0 pb1 VDD VSS tr_ctrl_inv wn=10 wp=5.4 $ fast fall into the 27 um gate (~50 fF) at sf_cold
-XPB2 pb1 PRE_B VDD VSS tr_ctrl_inv wn=6 wp=27 $ 23 um gave 0.165 ns at ss, -40 C; PRE_B low in standby: ~30 nA at ff_hot
+* ---- PRE_B = GO buffered (DR5): edges <= 0.15 ns at ss_hot; three stages, as GO ----
+XPB0 gon pb0 VDD VSS tr_ctrl_inv wn={1.68*kpre} wp={3.4*kpre}
+XPB1 pb0 pb1 VDD VSS tr_ctrl_inv wn={10*kpre} wp={5.4*kpre} $ fast fall into the last stage's gate at sf_cold
+XPB2 pb1 PRE_B VDD VSS tr_ctrl_inv wn={6*kpre} wp={27*kpre} $ rise ~0.148 ns at sf_cold into 85 fF; PRE_B low in standby
 * ---- WEN = WR.WLEN: 40 fF; falls with WLEN, before PRE_B ----
 XWE1 WR WLEN wenb VDD VSS tr_ctrl_nand2 wn=0.84 wp=0.84
 XWE2 wenb WEN VDD VSS tr_ctrl_inv wn=2 wp=3.4

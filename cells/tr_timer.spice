@@ -99,7 +99,8 @@ XPC1 Y C1 p2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 XPC2 Y C2 p2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends tr_timer_aoi222
 
-.subckt tr_timer IBIAS SLEEP GO DECRDY SPEED WR WLEN SAE DONE VDD VSS
+.subckt tr_timer IBIAS SLEEP GO DECRDY SPEED WR WLEN SAE DONE VDD VSS ksae=0.8
+* ksae: SAE driver; SAE takes ~100 fF per rise (8 SA tails, resets, extracted strap)
 * ---- sleep (DR2): GO held low, every stage idle ----
 XISL SLEEP slb VDD VSS tr_timer_inv wn=0.42 wp=0.84 lp=0.3
 * ---- bias: 20 uA into a 4-unit NMOS diode, 0.76..0.85 V over the corners ----
@@ -135,8 +136,8 @@ XBGI tfgb tfg VDD VSS tr_timer_inv lp=0.2
 XPB tfg ts NB PB VDD VSS tr_timer_pair mn=1 mp=1 $ T_S: SAFE ~1.55 ns after WLEN at tt
 XPC ts  tw NB PB VDD VSS tr_timer_pair mn=3 mp=3 $ T_W: end of a write pulse, ~2.0 ns at tt
 * ---- SAE (read only) and the end of the WLEN pulse ----
-XSA  enf tf ens ts saeb VDD VSS tr_timer_aoi22 wn=2 wp=2
-XSAI saeb SAE VDD VSS tr_timer_inv wn=2.5 wp=6.4 lp=0.2 $ 8 sense amplifiers and wire, ~73 fF (charge per rise in the macro)
+XSA  enf tf ens ts saeb VDD VSS tr_timer_aoi22 wn={2*ksae} wp={2*ksae}
+XSAI saeb SAE VDD VSS tr_timer_inv wn={2.5*ksae} wp={6.4*ksae} lp=0.2 $ 8 sense amplifiers and wire
 * two inverters fewer left WLEN a 1.2 V runt that raised no wordline
 XKD1 wls kd1 VDD VSS tr_timer_inv wn=0.42 wp=0.84 lp=0.15 $ FAST wordline pulse: two gate delays
 XKD2 kd1 wlsd VDD VSS tr_timer_inv wn=0.42 wp=0.84 lp=0.2

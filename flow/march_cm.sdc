@@ -21,7 +21,7 @@ set_output_delay -clock clk -min -0.5 $macro_in
 set_load 0.020 $macro_in    ;# pin and wire
 
 # Q from the macro: least to greatest access time after CLK rise
-set_input_delay -clock clk -max 4.0 [get_ports {mem_q[*]}]
+set_input_delay -clock clk -max 4.242 [get_ports {mem_q[*]}]  ;# datasheet, read access: SAFE, sf_cold
 set_input_delay -clock clk -min 1.0 [get_ports {mem_q[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {mem_q[*]}]
 

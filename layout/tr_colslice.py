@@ -1,6 +1,7 @@
 """tr_colslice: the drawn even column of one bit (klayout.db, layers only).
 
-Run with $PYTHON_EXE layout/tr_colslice.py; writes build/gds/tr_colslice.gds.
+Run with $PYTHON_EXE layout/tr_colslice.py; writes build/gds/tr_colslice.gds and
+build/gds/tr_colarray.gds (two bits abutted, for DRC and LVS).
 Conventions (layers, metal directions, line positions) in layout/CONVENTIONS.txt.
 """
 import os
@@ -10,21 +11,22 @@ import klayout.db as db
 
 # ---- device sizes (um), as in the cells' SPICE files ----
 PD_W, PD_L = 1.30, 0.20      # tr_cell pull-down
-AX_W, AX_L = 0.55, 0.20      # tr_cell access
+AX_W, AX_L = 0.42, 0.30      # tr_cell access
 PU_W, PU_L = 0.42, 0.40      # tr_cell pull-up
-PC_W, PC_L = 0.84, 0.15      # tr_precharge BL/BLB
+PC_W, PC_L = 0.42, 0.15      # tr_precharge BL/BLB
 EQ_W, EQ_L = 0.42, 0.15      # tr_precharge equalizer
-MN_W, MN_L = 1.00, 0.15      # tr_muxleg NMOS
-MP_W, MP_L = 1.00, 0.15      # tr_muxleg PMOS
+MN_W, MN_L = 0.60, 0.15      # tr_muxleg NMOS
+MP_W, MP_L = 0.60, 0.15      # tr_muxleg PMOS
 
 # ---- pitch ----
 CW = 5.84                    # cell width = column pitch
 CH = 1.40                    # cell height
-XBL = 1.26                   # BL met1 centre (BLB at CW - XBL)
+XBL = CW / 2 - 2.685 + PD_W - AX_W / 2   # BL met1 centre, over the access device (BLB at CW - XBL)
 NROW = 16
 GAP = 1.3                    # between the periphery blocks (no abutment rule)
 PX = 0.12                    # x of the periphery blocks' frame (5.6 wide)
-X_VSS, X_PRE, X_VDD = 0.40, 2.80, 5.20   # met3 straps, in that frame (DL, DLB: X_DL, X_DLB)
+X_VSS, X_VDD = 0.40, 5.20  # met3 straps, in that frame (DL, DLB: X_DL, X_DLB)
+NBIT = 2                    # bits in the abutted array (an even slice and an odd column each)
 
 L = {}
 
@@ -102,11 +104,11 @@ def draw_cell(layout):
     ya = 0.40                        # inverter gate
     yq = 0.74                        # storage node contacts
     ywt = 0.885                      # top of the pull-down part
-    yb = 1.07                        # access gate
+    yb = 1.11                        # access gate: poly.4 to the pull-down part, licon to gate at BL
     xc2 = xm + 0.17                  # gate contact of this inverter (right of centre)
     xwl = ax0 - 0.19 - 0.085         # wordline poly contact
     xbl = (ax0 + nl1) / 2
-    xvss = 0.115
+    xvss = 0.0                       # VSS contact on the column edge: a mirrored neighbour's coincides
     ywl = 1.16
     yc = 0.30                        # inverter gate contact
     xvdda = xm - 0.205               # VDDA met1 contact, clear of the gate contact's li
@@ -145,6 +147,7 @@ def draw_cell(layout):
         b("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
     b("li", xvss - 0.085, -0.085, nl0 + 0.145 + 0.165, 0.085)
     b("mcon", xvss - 0.085, -0.085, xvss + 0.085, 0.085)
+    b("m1", xvss - 0.115, -0.145, 0.23, 0.145)
     b("li", pl0 + 0.21 - 0.165, -0.085, xvdda + 0.085, 0.085)
     b("mcon", xvdda - 0.085, -0.085, xvdda + 0.085, 0.085)
     b("li", xbl - 0.165, yq - 0.085, xm - 0.085, yq + 0.085)          # storage node Q
@@ -189,10 +192,11 @@ def draw_tap(layout):
     yc = (yt0 + yt1) / 2
     for x in (nl0 + 0.3, nl1 - 0.3, CW - nl1 + 0.3, CW - nl0 - 0.3, xm - 0.4, xm + 0.4):
         sq(c, "licon", x, yc, 0.17)
-    box(c, "li", 0.03, yc - 0.085, nl1 - 0.3 + 0.165, yc + 0.085)
-    box(c, "li", CW - nl1 + 0.3 - 0.165, yc - 0.085, CW - 0.03, yc + 0.085)
+    # edge contacts centred on the column boundary: the next column's coincide (R9)
+    box(c, "li", -0.085, yc - 0.085, nl1 - 0.3 + 0.165, yc + 0.085)
+    box(c, "li", CW - nl1 + 0.3 - 0.165, yc - 0.085, CW + 0.085, yc + 0.085)
     box(c, "li", xm - 0.565, yc - 0.085, xm + 0.565, yc + 0.085)
-    for x in (0.115, CW - 0.115, xm):
+    for x in (0.0, CW, xm):
         sq(c, "mcon", x, yc, 0.17)
     # met1 lines through, VSS joined on met2 across the column
     box(c, "m1", 0.0, yb, 0.23, 0.0)
@@ -201,11 +205,11 @@ def draw_tap(layout):
     for x in (XBL, CW - XBL):
         box(c, "m1", x - 0.115, yb, x + 0.115, 0.0)
     # VSS across on met2 (both edge lines and the VSS strap)
-    for x in (0.14, CW - 0.14):
+    for x in (0.0, CW):
         sq(c, "via", x, yc, 0.15)
-    box(c, "m1", 0.0, yc - 0.16, 0.3, yc + 0.16)
-    box(c, "m1", CW - 0.3, yc - 0.16, CW, yc + 0.16)
-    box(c, "m2", 0.0, yc - 0.16, CW, yc + 0.16)
+    box(c, "m1", -0.13, yc - 0.16, 0.3, yc + 0.16)
+    box(c, "m1", CW - 0.3, yc - 0.16, CW + 0.13, yc + 0.16)
+    box(c, "m2", -0.13, yc - 0.16, CW + 0.13, yc + 0.16)
     return c
 
 
@@ -234,7 +238,7 @@ def draw_precharge(layout):
     """tr_precharge: three PMOS under one PRE_B line; the array's BL/BLB arrive at y = 0."""
     c = layout.create_cell("tr_precharge")
     xm = CW / 2
-    xbl, xblb = 1.26, CW - 1.26
+    xbl, xblb = XBL, CW - XBL
     yg = 0.75
     yb, yt = mos(c, xbl - PC_W / 2, yg, PC_W, PC_L, "p")
     mos(c, xblb - PC_W / 2, yg, PC_W, PC_L, "p")
@@ -254,13 +258,14 @@ def draw_precharge(layout):
         box(c, "li", x - 0.085, yt, x + 0.085, yv + 0.085)
         mcon(c, x, yv)
         via1(c, x, yv)
-    # PRE_B poly contact at the left end, up to met2 and the PRE_B met3 strap
+    # PRE_B poly contact at the left end, up to a met2 line across the column
     xp = 0.3
     box(c, "poly", xp, yg - PC_L / 2, xbl - PC_W / 2, yg + PC_L / 2)
     polycon(c, xp, yg)
+    box(c, "npc", 0.0, yg - 0.185, xp, yg + 0.185)   # to the edge: merges with a mirrored neighbour's
     mcon(c, xp, yg)
     via1(c, xp, yg)
-    box(c, "m2", xp - 0.16, yg - 0.13, PX + X_PRE + 0.185, yg + 0.13)
+    box(c, "m2", 0.0, yg - 0.13, CW, yg + 0.13)
     box(c, "m2", 0.0, yv - 0.16, CW, yv + 0.16)
     # n-tap to VDD above
     ytap = yv + 0.6
@@ -296,7 +301,9 @@ def draw_muxleg(layout):
         xi = x + s * 0.42                   # inner end of the li rows
         xs = x + s * 0.84                   # via stack
         xd = PX + (X_DL if x < xm else X_DLB)
-        box(c, "li", xi - 0.085, pt, xi + 0.085, nb)
+        box(c, "li", xi - 0.085, pt - 0.085, xi + 0.085, nb + 0.085)
+        for yy in (pt, nb):
+            box(c, "li", x, yy - 0.085, xi, yy + 0.085)
         box(c, "li", min(xi, xs) - 0.085, ydl - 0.085, max(xi, xs) + 0.085, ydl + 0.085)
         mcon(c, xs, ydl)
         via1(c, xs, ydl)
@@ -308,6 +315,7 @@ def draw_muxleg(layout):
     for yg, w in ((yn, MN_L), (yp, MP_L)):
         box(c, "poly", xp, yg - w / 2, CW - XBL + 0.63, yg + w / 2)
         polycon(c, xp, yg)
+        box(c, "npc", 0.0, yg - 0.185, xp, yg + 0.185)
         mcon(c, xp, yg)
         via1(c, xp, yg)
         box(c, "m2", 0.0, yg - 0.13, CW, yg + 0.13)
@@ -338,42 +346,64 @@ def strip_labels(cell):
     return found
 
 
+def draw_column(layout):
+    """tr_colcore: tr_muxleg, tap row, 16 cells, tap row, tr_precharge, from y = 0"""
+    c = layout.create_cell("tr_colcore")
+    cell = draw_cell(layout)
+    tap = draw_tap(layout)
+    pre, pre_y = draw_precharge(layout)
+    mux, mux_y = draw_muxleg(layout)
+    c.insert(db.DCellInstArray(mux.cell_index(), db.DTrans()))
+    y0 = mux_y["top"] + 1.45 + 0.3
+    for i in range(NROW):
+        if i % 2 == 0:
+            t = db.DTrans(db.DVector(0, y0 + i * CH))
+        else:
+            t = db.DTrans(db.DTrans.M0, db.DVector(0, y0 + (i + 1) * CH))
+        c.insert(db.DCellInstArray(cell.cell_index(), t))
+    c.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(0, y0))))
+    ytop = y0 + NROW * CH
+    c.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, ytop))))
+    ypre = ytop + 2.75
+    c.insert(db.DCellInstArray(pre.cell_index(), db.DTrans(db.DVector(0, ypre))))
+    # bitlines: array to precharge, mux leg to array
+    for x in (XBL, CW - XBL):
+        box(c, "m1", x - 0.115, ytop, x + 0.115, ypre)
+        box(c, "m1", x - 0.115, mux_y["top"] - 0.2, x + 0.115, y0)
+    ys = {"y0": y0, "ytop": ytop, "sel": mux_y["sel"], "selb": mux_y["selb"],
+          "mux_vdd": mux_y["vdd"], "pre_b": ypre + pre_y["pre_b"], "pre_vdd": ypre + pre_y["vdd"]}
+    return c, ys
+
+
 def build():
     layout = db.Layout()
     layout.dbu = 0.001
     layers(layout)
     top = layout.create_cell("tr_colslice")
-    cell = draw_cell(layout)
-    tap = draw_tap(layout)
-    pre, pre_y = draw_precharge(layout)
-    mux, mux_y = draw_muxleg(layout)
-    # from the bottom: tr_sa, tr_wdrv, tr_muxleg, tap row, 16 cells, tap row, tr_precharge
+    col, cy = draw_column(layout)
+    ports_top = []
+
+    def port(metal, name, x, y):
+        label(top, metal, name, x, y)
+        ports_top.append((name, metal, x, y))
+
+    # from the bottom: tr_sa, tr_wdrv, then tr_colcore
     per = []
     y = 0.0
     for fn in PERIPHERY:
         pc = fn(layout, L)
         ports = strip_labels(pc)
         h = pc.dbbox().top
+        assert abs(h - {"tr_sa": SA_H, "tr_wdrv": WD_H}[pc.name]) < 1e-6, (pc.name, h)
         top.insert(db.DCellInstArray(pc.cell_index(), db.DTrans(db.DVector(PX, y))))
         per.append((pc.name, y, h, ports))
         y += h + GAP
     ymux = y
-    top.insert(db.DCellInstArray(mux.cell_index(), db.DTrans(db.DVector(0, ymux))))
-    y0 = ymux + mux_y["top"] + 1.45 + 0.3
-    for i in range(NROW):
-        if i % 2 == 0:
-            t = db.DTrans(db.DVector(0, y0 + i * CH))
-        else:
-            t = db.DTrans(db.DTrans.M0, db.DVector(0, y0 + (i + 1) * CH))
-        top.insert(db.DCellInstArray(cell.cell_index(), t))
-    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(0, y0))))
-    ytop = y0 + NROW * CH
-    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, ytop))))
-    ypre = ytop + 2.75
-    top.insert(db.DCellInstArray(pre.cell_index(), db.DTrans(db.DVector(0, ypre))))
+    top.insert(db.DCellInstArray(col.cell_index(), db.DTrans(db.DVector(0, ymux))))
+    y0, ytop = ymux + cy["y0"], ymux + cy["ytop"]
     ybot = 0.0
     # the blocks' met3 lines joined across the gaps, their strips onto the slice's straps
-    strap = {"VSS": X_VSS, "VDD": X_VDD, "PRE_B": X_PRE}
+    strap = {"VSS": X_VSS, "VDD": X_VDD}
     for (name, yb, h, ports) in per:
         for x in (X_DL, X_DLB):
             box(top, "m3", PX + x - 0.15, yb, PX + x + 0.15, ymux + 0.1)
@@ -381,42 +411,76 @@ def build():
             if m == "m2" and net in strap:
                 via2(top, PX + strap[net], yb + y)
             elif net in ("WEN", "DIN", "SAE", "DOUT", "DOUTB"):
-                label(top, m, net, PX + x, yb + y)
-    # bitlines: array to precharge, mux leg to array
-    for x in (XBL, CW - XBL):
-        box(top, "m1", x - 0.115, ytop, x + 0.115, ypre)
-        box(top, "m1", x - 0.115, ymux + mux_y["top"] - 0.2, x + 0.115, y0)
-    # met3 straps: VSS, PRE_B, VDD
+                port(m, net, PX + x, yb + y)
+    # met3 straps: VSS, VDD
     ysv = (y0 - 1.055, ytop + 1.055)               # the tap rows' met2 VSS bars
     box(top, "m3", PX + X_VSS - 0.25, ybot, PX + X_VSS + 0.25, ysv[1] + 0.3)
     for y in ysv:
         via2(top, PX + X_VSS, y)
-    box(top, "m3", PX + X_PRE - 0.15, ybot, PX + X_PRE + 0.15, ypre + pre_y["pre_b"] + 0.165)
-    via2(top, PX + X_PRE, ypre + pre_y["pre_b"])
-    box(top, "m3", PX + X_VDD - 0.25, ybot, PX + X_VDD + 0.25, ypre + pre_y["vdd"] + 0.3)
-    via2(top, PX + X_VDD, ypre + pre_y["vdd"])
-    via2(top, PX + X_VDD, ymux + mux_y["vdd"])
+    box(top, "m3", PX + X_VDD - 0.25, ybot, PX + X_VDD + 0.25, ymux + cy["pre_vdd"] + 0.3)
+    via2(top, PX + X_VDD, ymux + cy["pre_vdd"])
+    via2(top, PX + X_VDD, ymux + cy["mux_vdd"])
     # ports
     for i in range(NROW):
         yw = y0 + i * CH + (1.16 if i % 2 == 0 else CH - 1.16)
-        label(top, "m2", "WL%d" % i, 1.5, yw)
-    label(top, "m1", "BL", XBL, y0 + 0.7)
-    label(top, "m1", "BLB", CW - XBL, y0 + 0.7)
-    label(top, "m1", "VDDA", CW / 2, y0 + 0.7)
-    label(top, "m2", "SEL", 3.0, ymux + mux_y["sel"])
-    label(top, "m2", "SELB", 3.0, ymux + mux_y["selb"])
-    label(top, "m3", "VSS", PX + X_VSS, y0)
-    label(top, "m3", "VDD", PX + X_VDD, y0)
-    label(top, "m3", "PRE_B", PX + X_PRE, y0)
-    label(top, "m3", "DL", PX + X_DL, ymux + 0.5)
-    label(top, "m3", "DLB", PX + X_DLB, ymux + 0.5)
-    return layout, top
+        port("m2", "WL%d" % i, 1.5, yw)
+    port("m1", "BL", XBL, y0 + 0.7)
+    port("m1", "BLB", CW - XBL, y0 + 0.7)
+    port("m1", "VDDA", CW / 2, y0 + 0.7)
+    port("m2", "SEL", 3.0, ymux + cy["sel"])
+    port("m2", "SELB", 3.0, ymux + cy["selb"])
+    port("m3", "VSS", PX + X_VSS, y0)
+    port("m3", "VDD", PX + X_VDD, y0)
+    port("m2", "PRE_B", 3.0, ymux + cy["pre_b"])
+    port("m3", "DL", PX + X_DL, ymux + 0.5)
+    port("m3", "DLB", PX + X_DLB, ymux + 0.5)
+    # footprint at the column pitch: the tap rows' edge contacts are half the next column's
+    box(top, "bound", 0.0, 0.0, CW, top.dbbox().top)
+    return layout, top, col, (ymux, cy, ports_top)
+
+
+SHARED = ("SEL", "SELB", "PRE_B", "VDD", "VSS")   # lines that abutment joins across columns
+
+
+def build_array(layout, top, col, at):
+    """tr_colarray: NBIT bits side by side at the column pitch, each an even slice and an odd
+    plain column (cells/levels/tr_colarray.spice), the last plain column mirrored so that both
+    kinds of junction are drawn; column k's own nets end in _k"""
+    ymux, cy, ports_top = at
+    arr = layout.create_cell("tr_colarray")
+    # the slice again without its labels: its port names would join the columns' nets
+    bare = layout.create_cell("tr_colslice_bare")
+    bare.copy_shapes(top)
+    for inst in top.each_inst():
+        bare.insert(inst.cell_inst)
+    for m in ("li", "m1", "m2", "m3"):
+        bare.shapes(L[m + "_lbl"]).clear()
+    for k in range(2 * NBIT):
+        xo = k * CW
+        flip = k == 2 * NBIT - 1
+        if k % 2 == 0:
+            arr.insert(db.DCellInstArray(bare.cell_index(), db.DTrans(db.DVector(xo, 0))))
+            plist = ports_top
+        else:
+            t = db.DTrans(db.DTrans.M90, db.DVector(xo + CW, ymux)) if flip else \
+                db.DTrans(db.DVector(xo, ymux))
+            arr.insert(db.DCellInstArray(col.cell_index(), t))
+            y0 = ymux + cy["y0"]
+            plist = [("WL%d" % i, "m2", 1.5, y0 + i * CH + (1.16 if i % 2 == 0 else CH - 1.16))
+                     for i in range(NROW)]
+            plist += [("BL", "m1", XBL, y0 + 0.7), ("BLB", "m1", CW - XBL, y0 + 0.7),
+                      ("VDDA", "m1", CW / 2, y0 + 0.7),
+                      ("DL", "m3", PX + X_DL, ymux + 0.1), ("DLB", "m3", PX + X_DLB, ymux + 0.1)]
+        for (name, m, x, y) in plist:
+            label(arr, m, name if name in SHARED else "%s_%d" % (name, k),
+                  xo + (CW - x if flip else x), y)
+    return arr
 
 
 # ---- the periphery blocks: write driver and sense amplifier (5.6 um wide, own frame) ----
 # Drawn with their own pen (mirror about the block's axis, contacted strips); placed at x = PX.
 
-SA_H, WD_H = 16.405, 7.39
+SA_H, WD_H = 12.165, 7.39
 PW = 5.6                # block width
 XA = PW / 2             # axis of both blocks
 X_DL, X_DLB = 1.25, 4.35
@@ -429,15 +493,14 @@ WD_INV_N = (0.42, 0.15)
 WD_STACK = (2.0, 0.15)  # XNLE XNLD XNRE XNRD
 
 # tr_sa devices (W, L) as in cells/tr_sa.spice
-SA_PRE = (0.84, 0.15)   # XPPL XPPR XPEQ
-SA_TAIL = (1.5, 0.15)   # two fingers of W/2
-SA_IN = (3.0, 0.4)      # XIN1 XIN2
-SA_LN = (3.0, 0.3)      # XLN1 XLN2
-SA_LP = (2.0, 0.15)     # XLP1 XLP2
-SA_RST = (0.6, 0.15)    # XRS1 XRS2 XRX1 XRX2
-SA_SRP_IN = (1.5, 0.2)  # XSP1 XRP1: three fingers of SA_SRP_FB
-SA_SRP_FB = (0.5, 0.2)  # XSP2 XRP2
-SA_SRN = (1.0, 0.15)    # XSN1 XSN2 XRN1 XRN2
+SA_TAIL = (1.0, 0.15)   # two fingers of W/2
+SA_IN = (2.0, 0.4)      # XIN1 XIN2
+SA_LN = (2.0, 0.3)      # XLN1 XLN2
+SA_LP = (1.3, 0.15)     # XLP1 XLP2
+SA_RST = (0.42, 0.15)   # XRS1 XRS2 XRX1 XRX2
+SA_SRP_IN = (1.0, 0.2)  # XSP1 XRP1
+SA_SRP_FB = (0.42, 0.2) # XSP2 XRP2: a strip of its own
+SA_SRN = (0.7, 0.15)    # XSN1 XSN2 XRN1 XRN2
 
 # rules (um)
 LIC = 0.17              # licon, mcon
@@ -447,6 +510,7 @@ END = 0.27              # contacted section at a diffusion end
 IMP = 0.125             # implant over diffusion
 NW = 0.18               # n-well over p-diffusion and n-tap
 TAP_H = 0.41
+DD = 0.27                # diffusion spacing
 
 
 class Pen:
@@ -503,7 +567,7 @@ class Pen:
         self.via(x, y, m)
         self.via2(x, y, m)
 
-    def strip(self, x0, y0, w, items, m=False, ext=(0.13, 0.13)):
+    def strip(self, x0, y0, w, items, m=False, ext=(0.13, 0.13), skip=()):
         """One diffusion strip from x0: items = [sec, l, sec, l, ..., sec] (section widths and
         gate lengths). Contacts a column in every section, with li over them. Returns the
         sections and gates as (x1, x2) pairs and the contact column of each section."""
@@ -523,6 +587,8 @@ class Pen:
             else:
                 xc = (a + b) / 2
             cx.append(xc)
+            if i in skip:
+                continue
             for k in range(n):
                 self.sq("licon", xc, yb + LIC / 2 + k * 2 * LIC, LIC, m=m)
             self.box("li", xc - LIC / 2, yb - 0.08, xc + LIC / 2, yb + span + 0.08, m)
@@ -676,40 +742,37 @@ def draw_sa(layout, L):
     p.strip_m2("VDD", yvb - 0.24, yvb + 0.24)
     p.rail_vias([0.8, 1.6, 4.0, 4.8], yvb)
 
-    # --- SR latch PMOS, one strip: VDD [QB] Q [S] VDD [S] Q [S] VDD [S'] Q' [S'] ... [Q] VDD ---
-    wsp, lsp = SA_SRP_FB
-    assert SA_SRP_IN == (3 * wsp, lsp)
-    ysp = 0.9
-    half = [END, lsp, SEC, lsp, SEC, lsp, SEC, lsp]
-    items = half + [SEC] + half[::-1]
-    xs0 = XA - sum(items) / 2
-    ss, gs, cs = p.strip(xs0, ysp, wsp, items)
-    p.box("psdm", xs0 - IMP, ysp - IMP, 2 * XA - xs0 + IMP, ysp + wsp + IMP)
-    p.box("nwell", 0, 0, PW, ysp + wsp + NW)
-    for k in (0, 2, 4, 6, 8):
-        p.box("li", cs[k] - LIC / 2, yvb, cs[k] + LIC / 2, ysp + 0.2)
-    # S gates joined above the strip, contact on the bar
-    ysb = ysp + wsp + 0.13
-    ysg = ysp + wsp + 0.235 + LIC / 2
-    p.box("poly", gs[1][0], ysb, gs[3][1], ysg + 0.135, m=True)
-    xsg = cs[3]
-    p.pc(xsg, ysg, m=True, pad=False)
-    p.box("npc", xsg - 0.185, ysg - 0.185, 2 * XA - xsg + 0.185, ysg + 0.185)
-    p.mcon(xsg, ysg, m=True, horiz=True)
+    # --- SR latch PMOS, tops aligned: VDD [QB] Q | Q [S] VDD [S'] Q' | Q' [Q] VDD ---
+    wi, li_ = SA_SRP_IN
+    wf, lf = SA_SRP_FB
+    ysp_t = 0.9 + wi
+    items = [END, li_, SEC, li_, END]
+    xi0 = XA - sum(items) / 2
+    si, gi, ci = p.strip(xi0, ysp_t - wi, wi, items)
+    xf0 = xi0 - DD - (2 * END + lf)
+    sf, gf, cf = p.strip(xf0, ysp_t - wf, wf, [END, lf, END], m=True)
+    p.box("psdm", xf0 - IMP, ysp_t - wi - IMP, 2 * XA - xf0 + IMP, ysp_t + IMP)
+    p.box("nwell", 0, 0, PW, ysp_t + NW)
+    for x, m in ((cf[0], True), (ci[1], False)):
+        p.box("li", x - LIC / 2, yvb, x + LIC / 2, ysp_t - wf / 2, m=m)
 
-    # --- SR latch NMOS: Q [QB] NS [S] VSS | VSS [S'] NR [Q] QB, gates on the PMOS columns ---
+    # --- SR latch NMOS: Q [QB] NS [S] VSS [S'] NR [Q] QB, gates under the PMOS columns ---
     w, l = SA_SRN
+    ysg = ysp_t + 0.235 + LIC / 2         # gate contacts between the rows
     yn = ysg + LIC / 2 + 0.195
-    xn0 = gs[0][1] - l - END
-    sn, gn, cn = p.strip(xn0, yn, w, [END, l, SEC, l, END], m=True)
+    xg_qb = (gf[0][0] + gf[0][1]) / 2
+    xg_s = (gi[0][0] + gi[0][1]) / 2
+    xn0 = xg_qb - l / 2 - END
+    ns = (xg_s - l / 2) - (xg_qb + l / 2)
+    items = [END, l, ns, l, 2 * (XA - xg_s - l / 2), l, ns, l, END]
+    sn, gn, cn = p.strip(xn0, yn, w, items, skip=(1, 3))
     p.box("nsdm", xn0 - IMP, yn - IMP, 2 * XA - xn0 + IMP, yn + w + IMP)
-    for (a, b), (c_, d) in ((gs[0], gn[0]), (gs[1], gn[1])):
-        p.box("poly", min(a, c_), ysb, max(b, d), yn - 0.1, m=True)
-    # QB (left gate column), Q (right): contacts in the gap, cross lines on met2
-    xq = (gs[0][0] + gs[0][1]) / 2
-    xqv = 1.4
-    p.pc(xq, ysg, m=True)
-    p.box("li", xq, ysg - LIC / 2, xqv, ysg + LIC / 2, m=True)
+    for (a, b), (c_, d) in ((gf[0], gn[0]), (gi[0], gn[1])):
+        p.box("poly", min(a, c_), ysp_t, max(b, d), yn - 0.1, m=True)
+    # QB (left fb column): to DOUTB on met2; Q (right): up to the NMOS middle, to DOUT on met2
+    xqv = xg_qb + 0.19
+    p.pc(xg_qb, ysg, m=True)
+    p.box("li", xg_qb, ysg - LIC / 2, xqv + LIC / 2, ysg + LIC / 2, m=True)
     p.mcon(xqv, ysg, m=True)
     y_q = yn + w / 2
     p.via(xqv, ysg)
@@ -719,11 +782,11 @@ def draw_sa(layout, L):
     p.via(2 * XA - xqv, y_q)
     p.box("m2", X_DOUT, y_q - 0.13, 2 * XA - xqv + 0.16, y_q + 0.13)
     p.via2(X_DOUT, y_q)
-    # Q: PMOS sections and the NMOS end joined on met1, down to DOUT
-    ymp = ysp + wsp / 2
-    p.mcon(cs[1], ymp, m=True, horiz=True)
-    p.mcon(cs[3], ymp, m=True, horiz=True)
-    p.box("m1", cn[0] - 0.115, ymp - 0.16, cs[3] + 0.145, ymp + 0.16, m=True)
+    # Q: both PMOS drains and the NMOS end on one met1 bar, down to DOUT
+    ymp = ysp_t - wf / 2
+    p.mcon(cf[1], ymp, m=True, horiz=True)
+    p.mcon(ci[0], ymp, m=True, horiz=True)
+    p.box("m1", cn[0] - 0.115, ymp - 0.16, ci[0] + 0.145, ymp + 0.16, m=True)
     p.mcons(cn[0], yn + 0.1, yn + w - 0.1, m=True)
     p.box("m1", cn[0] - 0.115, ymp, cn[0] + 0.115, yn + 0.3, m=True)
     p.m1_m3(X_DOUT, ymp, m=True)
@@ -731,7 +794,7 @@ def draw_sa(layout, L):
     # --- p-tap, VSS; SAE strip ---
     yt = yn + w + 0.3
     yv = p.tap_row(0.45, PW - 0.45, yt, False, m1=False)
-    p.box("li", cn[2] - LIC / 2, yn + w / 2, cn[2] + LIC / 2, yv, m=True)
+    p.box("li", XA - LIC / 2, yn + w / 2, XA + LIC / 2, yv)
     p.strip_m2("VSS", yv - 0.24, yv + 0.24)
     for x in (0.8, 1.5):
         p.mcon(x, yv, m=True, horiz=True)
@@ -758,46 +821,49 @@ def draw_sa(layout, L):
     p.via(xtv_, ysae, m=True)
     p.box("li", ct[1] - LIC / 2, yv, ct[1] + LIC / 2, ytl + wt / 2, m=True)  # VSS
 
-    # --- core: TAIL [dummy] TAIL [IN] X [LN] S | S' [LN] X' [IN] TAIL [dummy] TAIL ---
+    # --- core, no dummies: TAIL [IN] X [LN] S | S' [LN] X' [IN] TAIL ---
     wc = SA_IN[0]
+    assert SA_LN[0] == wc
     gap = 0.55
-    items = [END, SA_IN[1], SEC, SA_IN[1], SEC, SA_LN[1], END]
+    items = [END, SA_IN[1], SEC, SA_LN[1], END]
     xc0 = XA - gap / 2 - sum(items)
-    ylb = ytl + wt + 0.13 + 0.21 + 0.08 + LIC / 2    # TAIL li bar, dummy gate contacts
-    yc = ylb + LIC / 2 + 0.19
+    ylb = ytl + wt + 0.2                  # TAIL li bar, joined across on met2
+    yc = ylb + 0.2
     sc, gc, cc = p.strip(xc0, yc, wc, items, m=True)
     p.box("nsdm", xc0 - IMP, yc - IMP, 2 * XA - xc0 + IMP, yc + wc + IMP)
-    p.box("li", cc[0] - LIC / 2, ylb - LIC / 2, cc[1] + LIC / 2, ylb + LIC / 2, m=True)
-    for k in (0, 1):
-        p.box("li", cc[k] - LIC / 2, ylb, cc[k] + LIC / 2, yc + 0.3, m=True)
-    p.pc((gc[0][0] + gc[0][1]) / 2, ylb, m=True, li_v=False)
+    p.box("nsdm", 0.55 - IMP, ytl + wt, 2 * XA - 0.55 + IMP, yc)      # one implant with the tail
+    p.box("li", ct[0] - LIC / 2, ylb - LIC / 2, cc[0] + LIC / 2, ylb + LIC / 2, m=True)
+    p.box("li", cc[0] - LIC / 2, ylb, cc[0] + LIC / 2, yc + 0.3, m=True)
     p.box("li", ct[0] - LIC / 2, ytl + wt / 2, ct[0] + LIC / 2, ylb, m=True)
-    xtv = cc[1] - 0.05
-    p.mcon(xtv, ylb, m=True, horiz=True)
-    p.via(xtv, ylb, m=True)
-    p.box("m2", xtv - 0.16, ylb - 0.13, 2 * XA - xtv + 0.16, ylb + 0.13)
+    p.mcon(cc[0], ylb, m=True, horiz=True)
+    p.via(cc[0], ylb, m=True)
+    p.box("m2", cc[0] - 0.16, ylb - 0.13, 2 * XA - cc[0] + 0.16, ylb + 0.13)
     ytop = yc + wc
+    p.mcons(cc[1], yc + 0.2, ytop - 0.2, m=True)
     p.mcons(cc[2], yc + 0.2, ytop - 0.2, m=True)
-    p.mcons(cc[3], yc + 0.2, ytop - 0.2, m=True)
-    x_sn = cc[3]
+    x_sn = cc[2]
     # S / S' from the SR latch gates up to the reset row
-    p.box("m1", x_sn - 0.115, ysg, x_sn + 0.115, ytop, m=True)
+    xsg = x_sn
+    p.box("poly", xsg - 0.165, ysg - 0.135, gi[0][1], ysg + 0.135, m=True)
+    p.pc(xsg, ysg, m=True, horiz=True)
+    p.mcon(xsg, ysg, m=True)
+    p.box("m1", x_sn - 0.115, ysg - 0.16, x_sn + 0.115, ytop, m=True)
 
     # --- cross-coupled gates between the core and the LP row ---
     y_pr = ytop + 0.19 + LIC / 2          # pad of the right column (SN), DL/DLB gate contacts
     y_pl = y_pr + 0.34                    # pad of the left column (SP)
     ylp = y_pl + LIC / 2 + 0.235
-    xcol = (gc[2][0] + gc[2][1]) / 2
+    xcol = (gc[1][0] + gc[1][1]) / 2
     wl, ll = SA_LP
-    p.box("poly", gc[2][0], ytop, gc[2][1], ylp - 0.13, m=True)
+    p.box("poly", gc[1][0], ytop, gc[1][1], ylp - 0.13, m=True)
     p.pc(xcol, y_pl, horiz=True)
     p.pc(2 * XA - xcol, y_pr, horiz=True)
     p.mcon(x_sn, y_pr)
     p.box("li", x_sn, y_pr - LIC / 2, 2 * XA - xcol, y_pr + LIC / 2)
     p.mcon(2 * XA - x_sn, y_pl)
     p.box("li", xcol, y_pl - LIC / 2, 2 * XA - x_sn, y_pl + LIC / 2)
-    xin = (gc[1][0] + gc[1][1]) / 2 - 0.055
-    p.box("poly", gc[1][0], ytop, gc[1][1], y_pr, m=True)
+    xin = (gc[0][0] + gc[0][1]) / 2 - 0.055
+    p.box("poly", gc[0][0], ytop, gc[0][1], y_pr, m=True)
     p.pc(xin, y_pr, m=True, horiz=True)
     p.box("li", X_DL - LIC / 2, y_pr - LIC / 2, xin, y_pr + LIC / 2, m=True)
     p.mcon(X_DL, y_pr, m=True, horiz=True)
@@ -806,7 +872,7 @@ def draw_sa(layout, L):
     p.box("npc", 2 * XA - xin + 0.185, y_pr - 0.185, 2 * XA - xcol - 0.185, y_pl + 0.185)
 
     # --- LP row: VDD [LP] S | S' [LP] VDD, gates on the LN columns ---
-    xlp0 = gc[2][1] - ll - END
+    xlp0 = gc[1][1] - ll - END
     slp, glp, clp = p.strip(xlp0, ylp, wl, [END, ll, END], m=True)
     p.box("psdm", xlp0 - IMP, ylp - IMP, 2 * XA - xlp0 + IMP, ylp + wl + IMP)
     p.mcons(clp[1], ylp + 0.2, ylp + wl - 0.2, m=True)
@@ -815,7 +881,7 @@ def draw_sa(layout, L):
     wr, lr = SA_RST
     ybar = ylp + wl + 0.13 + 0.21
     yr = ybar + 0.27 + 0.21
-    xr0 = cc[3] - GC - LIC / 2 - lr - SEC - lr - END
+    xr0 = x_sn - GC - LIC / 2 - lr - SEC - lr - END
     sr, gr, cr = p.strip(xr0, yr, wr, [END, lr, SEC, lr, END], m=True, ext=(yr - ybar, 0.13))
     p.box("psdm", xr0 - IMP, yr - IMP, 2 * XA - xr0 + IMP, yr + wr + IMP)
     p.box("poly", gr[0][0], ybar, 2 * XA - gr[0][0], ybar + 0.27)
@@ -830,45 +896,24 @@ def draw_sa(layout, L):
     # X: met1 from the core up and over to the reset row
     x_x = cr[0]
     yj = y_pl + 0.2
-    p.box("m1", x_x - 0.115, yj - 0.115, cc[2] + 0.115, yj + 0.115, m=True)
-    p.box("m1", cc[2] - 0.115, ytop - 0.3, cc[2] + 0.115, yj, m=True)
+    p.box("m1", x_x - 0.115, yj - 0.115, cc[1] + 0.115, yj + 0.115, m=True)
+    p.box("m1", cc[1] - 0.115, ytop - 0.6, cc[1] + 0.115, yj, m=True)
     p.box("m1", x_x - 0.115, yj, x_x + 0.115, yr + wr / 2, m=True)
     p.mcon(cr[0], yr + wr / 2, m=True)
 
-    # --- n-tap, VDD ---
+    # --- n-tap, VDD; the LP and reset VDD sections share one li column up to it ---
+    assert abs(clp[0] - cr[1]) < 1e-6
     ytn = yr + wr + 0.3
     yvd = p.tap_row(0.45, PW - 0.45, ytn, True)
     p.strip_m2("VDD", yvd - 0.24, yvd + 0.24, label=False)
     p.rail_vias([0.8, 1.6, 4.0, 4.8], yvd)
     p.box("li", clp[0] - LIC / 2, ylp + 0.2, clp[0] + LIC / 2, yvd, m=True)
+    p.box("nwell", 0, ylp - NW, PW, ytn + TAP_H + NW)
     for y in (yvb, yvd):
         p.box("m1", X_EDGE - 0.115, y - 0.145, 0.6, y + 0.145, m=True)
     p.box("m1", X_EDGE - 0.115, yvb, X_EDGE + 0.115, yvd, m=True)
 
-    # --- DL/DLB precharge and equalize: VDD [PPL] DL [PEQ] DLB [PPR] VDD ---
-    wpp, lpp = SA_PRE
-    ypp = ytn + TAP_H + 0.3
-    items = [END, lpp, SEC, lpp, SEC, lpp, END]
-    xp0 = XA - sum(items) / 2
-    sp, gp, cp = p.strip(xp0, ypp, wpp, items)
-    p.box("psdm", xp0 - IMP, ypp - IMP, 2 * XA - xp0 + IMP, ypp + wpp + IMP)
-    p.box("nwell", 0, ylp - NW, PW, ypp + wpp + NW)
-    for k in (0, 3):
-        p.box("li", cp[k] - LIC / 2, yvd, cp[k] + LIC / 2, ypp + 0.3)
-    ypb = ypp + wpp + 0.235 + LIC / 2
-    p.box("poly", gp[0][0], ypp + wpp + 0.13, gp[2][1], ypb + 0.135)
-    p.pc(XA, ypb, horiz=True, pad=False)
-    p.mcon(XA, ypb)
-    ypre = ypb + 0.5
-    p.box("m1", XA - 0.115, ypb, XA + 0.115, ypre)
-    p.rail_vias([XA], ypre)
-    p.strip_m2("PRE_B", ypre - 0.15, ypre + 0.15)
-    ydl = ypp + wpp / 2
-    p.mcon(cp[1], ydl, m=True)
-    p.box("m1", X_DL - 0.16, ydl - 0.16, cp[1] + 0.115, ydl + 0.16, m=True)
-    p.m1_m3(X_DL, ydl, m=True)
-
-    top = ypre + 0.15
+    top = yvd + 0.24
     p.line_m3("DL", X_DL, 0, top)
     p.line_m3("DLB", X_DLB, 0, top)
     p.line_m3("DOUT", X_DOUT, 0, y_q + 0.165)
@@ -881,12 +926,16 @@ PERIPHERY = [draw_sa, draw_wdrv]
 
 
 def main():
-    layout, top = build()
+    layout, top, col, at = build()
+    arr = build_array(layout, top, col, at)
     out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
     os.makedirs(out, exist_ok=True)
-    path = os.path.join(out, "tr_colslice.gds")
-    layout.write(path)
-    print("wrote", os.path.normpath(path))
+    for c in (top, arr):
+        path = os.path.join(out, c.name + ".gds")
+        opt = db.SaveLayoutOptions()
+        opt.add_cell(c.cell_index())
+        layout.write(path, opt)
+        print("wrote", os.path.normpath(path))
 
 
 if __name__ == "__main__":

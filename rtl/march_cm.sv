@@ -115,7 +115,7 @@ module march_cm (
             mem_speed <= spd;
             if (phase == RUN) begin
                 mem_a <= addr;
-                mem_d <= word;      // expected word on a read
+                mem_d <= is_wr ? word : ~word;  // a read drives the complement: Q = D fails
             end
         end
     end
@@ -142,7 +142,7 @@ module march_cm (
             rd1  <= mem_ce && !mem_we;
             spd1 <= mem_speed;
             a1   <= mem_a;
-            exp1 <= mem_d;
+            exp1 <= ~mem_d;     // a read's expected word
             if (run_start) begin
                 fail       <= 1'b0;
                 fail_addr  <= 5'd0;

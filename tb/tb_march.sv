@@ -112,11 +112,13 @@ module tb_march;
         if (!watch && !free && ce !== 1'b0) stray++;
         if (watch && ce === 1'b1) begin
             if (idx < NACC) begin
+                // D: the word on a write, its complement on a read (review R10)
                 if (we !== r_we[idx] || a !== r_a[idx] || speed !== r_sp[idx]
-                    || (we === 1'b1 && d !== r_d[idx])) begin
+                    || d !== (r_we[idx] ? r_d[idx] : ~r_d[idx])) begin
                     if (seq_miss < 5)
                         $display("miss at %0t: access %0d is we=%b a=%0d d=%h speed=%b, not we=%b a=%0d d=%h speed=%b",
-                                 $time, idx, we, a, d, speed, r_we[idx], r_a[idx], r_d[idx], r_sp[idx]);
+                                 $time, idx, we, a, d, speed, r_we[idx], r_a[idx],
+                                 r_we[idx] ? r_d[idx] : ~r_d[idx], r_sp[idx]);
                     seq_miss++;
                 end
             end

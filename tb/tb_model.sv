@@ -89,6 +89,57 @@ module tb_model;
     cycle(1, 0, 4, 0);
     cycle(0, 0, 0, 0);
     expect_q('x, "word written with WE unknown");
+    // edges that may or may not be accesses (review R8)
+    cycle(1, 1, 6, 8'h81);
+    cycle(1, 1, 7, 8'h42);
+    cycle(1, 1, 9, 8'h99);
+    cycle(1, 0, 7, 0);
+    cycle(0, 0, 0, 0);
+    expect_q(8'h42, "word 7 before the CE cases");
+    fork                                                // CE falls 0.3 ns before a write's edge
+      cycle(1, 1, 6, 8'h7e);
+      #4.7 ce = 0;
+    join
+    expect_q(8'h42, "Q through a write that CE left 0.3 ns before its edge");
+    cycle(1, 0, 6, 0);
+    cycle(0, 0, 0, 0);
+    expect_q('x, "word 6 after CE fell 0.3 ns before a write's edge");
+    cycle(1, 0, 9, 0);
+    cycle(0, 0, 0, 0);
+    expect_q(8'h99, "word 9 after CE fell before a write's edge");
+    fork                                                // CE rises 0.3 ns after an idle edge
+      cycle(0, 1, 7, 8'hbd);
+      #5.3 ce = 1;
+    join
+    expect_q(8'h99, "Q after CE rose 0.3 ns after an idle edge, WE = 1");
+    cycle(1, 0, 7, 0);
+    cycle(0, 0, 0, 0);
+    expect_q('x, "word 7 after CE rose 0.3 ns after an idle edge, WE = 1");
+    cycle(1, 0, 9, 0);
+    cycle(0, 0, 0, 0);
+    fork                                                // the same with WE = 0: Q X, word kept
+      cycle(0, 0, 9, 0);
+      #5.3 ce = 1;
+    join
+    expect_q('x, "Q after CE rose 0.3 ns after an idle edge, WE = 0");
+    speed = 0;
+    cycle(0, 0, 0, 0);
+    cycle(1, 0, 9, 0);
+    cycle(0, 0, 0, 0);
+    expect_q(8'h99, "SAFE read of word 9 on a 10 ns cycle");
+    cycle(1, 1, 8, 8'ha5);
+    #5 ce = 1; we = 0; a = 9;                           // SAFE reads on a 3 ns cycle
+    repeat (4) begin
+      #1.5 clk = 1;
+      #1.5 clk = 0;
+    end
+    ce = 0;
+    #20;
+    expect_q('x, "SAFE reads on a 3 ns cycle");
+    cycle(0, 0, 0, 0);
+    cycle(1, 0, 9, 0);
+    cycle(0, 0, 0, 0);
+    expect_q(8'h99, "SAFE read of word 9 on a 10 ns cycle after them");
     $display("failures = %0d", misses);
     $finish;
   end

@@ -37,21 +37,22 @@ XB4 decrdy gob 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 .ic v(xctl.xfce.s)=0 v(xctl.gon)={vdd}
 
 * the array's loads: charge per rise over VDD into each net of the macro at tt (read_energy's
-* reads, an ammeter at the driver's output), so fan-out, wire and coupling are all in
-Cpre pre_b 0 134f                       $ 16 precharges, 8 SA data-line precharges, wire
-Cwl  wlen 0 64f                         $ 4 gating NAND2 in the decoder, wire
-Csae sae 0 70f                          $ 8 SA tails and resets, wire
+* reads, an ammeter at the driver's output), so fan-out, wire and coupling are all in; the lean
+* column with the slice extracted: PRE_B 72, SAE 103, SEL 69, RA 13 fF
+Cpre pre_b 0 85f                        $ 16 precharges, wire; 72 fF measured, margin for cap-high wire
+Cwl  wlen 0 69f                         $ 4 gating NAND2 in the decoder, wire
+Csae sae 0 100f                         $ 8 SA tails and resets, wire
 Cwen wen 0 40f
-Csel sel 0 72f                          $ 8 mux legs' gates (one TG pair each side), wire
-Cselb selb 0 72f
-Cra0 ra0 0 18f                         $ two predecoder NAND2, wire
-Cra1 ra1 0 18f
-Cra2 ra2 0 18f
-Cra3 ra3 0 18f
-Crb0 rab0 0 18f
-Crb1 rab1 0 18f
-Crb2 rab2 0 18f
-Crb3 rab3 0 18f
+Csel sel 0 69f                          $ 8 mux legs' gates (one TG pair each side), wire
+Cselb selb 0 69f
+Cra0 ra0 0 15f                         $ two predecoder NAND2, wire
+Cra1 ra1 0 15f
+Cra2 ra2 0 15f
+Cra3 ra3 0 15f
+Crb0 rab0 0 15f
+Crb1 rab1 0 15f
+Crb2 rab2 0 15f
+Crb3 rab3 0 15f
 Cd0 din0 0 5f
 Cd1 din1 0 5f
 Cd2 din2 0 5f
@@ -228,6 +229,6 @@ Cd7 din7 0 5f
 .meas tran e_idle_pj param='-(q_e_idle_pj+qt_e_idle_pj)*vdd*1e12'
 .meas tran e_read_ctrl_pj param='-q_e_read_pj*vdd*1e12'
 .meas tran e_read_timer_pj param='-qt_e_read_pj*vdd*1e12'
-* the array's loads charged in that read: PRE_B, WLEN, SAE, and 144 fF of RA/RAB/SEL/SELB and 20 fF of DIN rising
-.meas tran e_read_loads_pj param='(134f+64f+70f+144f+20f)*vdd*vdd*1e12'
+* the array's loads charged in that read: PRE_B, WLEN, SAE, and 129 fF of RA/RAB/SEL/SELB rising
+.meas tran e_read_loads_pj param='(85f+69f+100f+129f)*vdd*vdd*1e12'
 .end

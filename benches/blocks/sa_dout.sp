@@ -17,7 +17,9 @@ IDLB dlb 0 pwl(0 0 10.65n 0 10.66n {idis} 11.2n {idis} 11.21n 0 30.65n 0 30.66n 
 CDL  dl  0 30f
 CDLB dlb 0 30f
 
-XSA dl dlb sae preb dout doutb vsa 0 tr_sa
+* the column's precharge, which reaches DL/DLB through the selected leg
+XPC dl dlb preb vsa tr_precharge
+XSA dl dlb sae dout doutb vsa 0 tr_sa
 XQ  dout doutb q vq 0 tr_dout
 CQ  q 0 {cq}
 

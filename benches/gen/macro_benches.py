@@ -55,10 +55,11 @@ def cell_node(w, b, side="q", top="xram.xs"):
 
 
 class Cycle:
-    """One CLK edge: an access (op 'W', 'R'), an idle edge ('I'), or no edge ('-', CLK held low)."""
+    """One CLK edge: an access (op 'W', 'R'), an idle edge ('I'), or no edge ('-', CLK held low).
+    Its levels are set start ns after the previous edge (HOLD: an exact hold)."""
 
-    def __init__(self, op, w=0, data=0, sleep=0):
-        self.op, self.w, self.data, self.sleep = op, w, data, sleep
+    def __init__(self, op, w=0, data=0, sleep=0, start=HOLD):
+        self.op, self.w, self.data, self.sleep, self.start = op, w, data, sleep, start
 
     def level(self, pin):
         if pin == "CE":
@@ -91,8 +92,8 @@ def pwl(points):
 
 
 def input_steps(cycles, pin, strict):
-    """Level steps of one input. Normal: the value of cycle k is set 0.5 ns after edge k-1 (an
-    exact 0.5 ns hold) and stays to 0.5 ns after edge k. Strict (array_rw, second review case 3):
+    """Level steps of one input. Normal: the value of cycle k is set its start (0.5 ns: an
+    exact hold) after edge k-1 and stays until cycle k + 1's levels are set. Strict (array_rw, second review case 3):
     the value of cycle k is valid only from 0.5 ns before to 0.5 ns after edge k; outside that
     window the pin carries the complement of the neighbouring cycle's value, so a flop that needs
     more than 0.5 ns of setup or hold captures the wrong level."""
@@ -106,7 +107,7 @@ def input_steps(cycles, pin, strict):
             if k + 1 < len(cycles):
                 steps.append((t + PERIOD / 2, 1 - cycles[k + 1].level(pin)))
         else:
-            steps.append((t - PERIOD + HOLD if k else 0.0, v))
+            steps.append((t - PERIOD + c.start if k else 0.0, v))
     return steps
 
 
@@ -239,12 +240,12 @@ def q_checks(reads_by_pattern, name):
     return lines
 
 
-# Two bit-error decks (array_rw, half_select) loosen the step control: trtol 14 (7 by default)
-# and device bypass cut read_energy's run at tt from 224 to 156 s and moved its figure by 0.7 %
-# (8.075 to 8.129 pJ, every share within 1.7 %); a read's data does not move with that. Decks
-# whose figures are times, differentials or energy keep the defaults, and so does wake: with
-# these options it read one word wrong at sf_cold (word 25), which the defaults read right.
-LOOSE = ".options klu trtol=14 bypass=1"
+# The bit-error decks (array_rw, half_select) keep the default time points and bypass the
+# evaluation of devices whose terminals have not moved: about a quarter of the analysis. trtol 14
+# gave three wrong reads that the design does not make (wake, L1, L2: doc/failures.md); bypass
+# alone read those decks right. Decks whose figures are times, differentials or energy keep the
+# defaults.
+BYPASS = ".options klu bypass=1"
 
 
 def control(name, tstop_ns, step="0.2n", options=".options klu"):
@@ -311,7 +312,7 @@ def array_rw():
              "* with writes and reads of opposite data on one column back to back (DR4). Every input\n"
              "* is valid only from 0.5 ns before to 0.5 ns after its CLK edge (setup and hold budget).")
     return deck("tittle-ram array_rw", about, seqs, True, words, body,
-                [f"v(q{b})" for b in range(8)], options=LOOSE)
+                [f"v(q{b})" for b in range(8)], options=BYPASS)
 
 
 # ---------------------------------------------------------------- shared measures
@@ -450,30 +451,54 @@ def half_select():
              "* half-selected cells see writes of the other column and 16 reads. flips is the larger of\n"
              "* the Q bits wrong over every read and the cells (of all 256) not in the checkerboard at the end.")
     return deck("tittle-ram half_select", about, {0: cyc}, False, {0: words}, body, saves,
-                options=LOOSE)
+                options=BYPASS)
 
 
 # ---------------------------------------------------------------- wake
 
+R6_LATE = 2.0      # ns into CLK's high phase at which SLEEP falls in the R6 case
+
+
+class PinsOnly(Cycle):
+    """No CLK edge, the pins held at an access's levels (CE, WE, A, D)."""
+
+    def __init__(self, op, w=0, data=0, sleep=0, start=HOLD):
+        super().__init__(op, w, data, sleep, start)
+        self.pins = op
+        self.op = "-"
+
+    def level(self, pin):
+        if pin in ("CE", "WE"):
+            return int(pin == "CE" or self.pins == "W")
+        return super().level(pin)
+
+
 def wake():
     """A write whose edge is followed 0.5 ns later by SLEEP (second review, case 1), 100 ns of
     SLEEP with CLK stopped, SLEEP low 19.5 ns (t_wake) before the next access edge, a write and
-    a read of opposite data back to back, then all 32 words read back (DR3) in READ_ORDER (R1).
-    Both writes flip their cells."""
+    a read of opposite data back to back; then SLEEP over one CLK edge with a write of other data
+    on the pins, SLEEP falling R6_LATE into that edge's high phase and the pins held (R6: no
+    access may start); then all 32 words read back (DR3) in READ_ORDER (R1). Both writes flip
+    their cells; the R6 word must read as it was."""
     words = [checker(w) for w in range(32)]
     final = list(words)
     final[2], final[20] = 0x00, 0xFF                         # were 0xFF and 0x00
+    r6 = 7                                                   # holds 0x00; D carries 0xFF
     cyc = [Cycle("I"), Cycle("W", 2, final[2])]
     cyc += [Cycle("-", sleep=1) for _ in range(10)]          # 100 ns of SLEEP, CLK stopped
     cyc += [Cycle("-")]                                      # SLEEP falls 0.5 ns after edge 11
     cyc += [Cycle("W", 20, final[20]), Cycle("R", 20)]
-    cyc += [Cycle("R", w) for w in READ_ORDER]
+    # SLEEP rises 0.5 ns after edge 14, falls R6_LATE after edge 15 (CLK high)
+    cyc += [Cycle("W", r6, ~final[r6] & 0xFF, sleep=1),
+            PinsOnly("W", r6, ~final[r6] & 0xFF, start=R6_LATE), Cycle("-")]
+    cyc += [Cycle("R", w) for w in READ_ORDER]               # 28 ns after SLEEP falls
     reads = [(k, final[c.w]) for k, c in enumerate(cyc) if c.op == "R"]
     t_wake = edge_time(13) - (edge_time(11) + HOLD)
     body = q_checks({0: reads}, "errs")
     body += figures([("bit_errors", "errs"), ("t_wake_ns", f"{t_wake:.2f}")])
     about = ("* wake: zero bit errors after 100 ns of SLEEP with the access edge t_wake after SLEEP\n"
-             "* falls, including a write that SLEEP followed by 0.5 ns (DR3; second review case 1).")
+             "* falls, including a write that SLEEP followed by 0.5 ns (DR3; second review case 1),\n"
+             "* and a write on the pins while SLEEP falls 2 ns into CLK's high phase (R6).")
     return deck("tittle-ram wake", about, {0: cyc}, False, {0: words}, body,
                 [f"v(q{b})" for b in range(8)])
 
@@ -515,6 +540,89 @@ def standby():
 
 
 # ---------------------------------------------------------------- read_energy
+
+# The columns' split of read_energy: the channel charge of each PMOS that conducts from VDD,
+# grouped by what it charges. ngspice gives a PMOS's id as a magnitude whichever way it flows,
+# so each is signed by the voltage across it: a node kicked above VDD gives charge back. The
+# slice is the extracted one that CI simulates (Magic's device names, X0 ...; the decks' node
+# names are the extraction's too); the names come from `signoff extract signoff/colslice.toml
+# tr_colslice` (make decks), and tests/test_decks.py keeps them current.
+EXTRACTED = os.path.join(os.path.dirname(BENCHES), "build", "extracted", "tr_colslice.spice")
+CELLS = os.path.join(os.path.dirname(BENCHES), "cells")
+DEV = "@m.xram.{path}.msky130_fd_pr__pfet_01v8[id]"
+# the slice's and the column's ports as tr_bit and tittle_ram_split name them
+SLICE_PORT = {"bl": "xb{b}.ble", "blb": "xb{b}.blbe", "dout": "dout{b}", "doutb": "doutb{b}"}
+COLUMN_PORT = {"bl": "xb{b}.blo", "blb": "xb{b}.blbo"}
+
+
+def pmos(path):
+    """(name, drain, gate, source) of every pfet_01v8 in a netlist, lower case."""
+    out = []
+    for line in open(path):
+        f = line.split()
+        if len(f) >= 6 and f[0][:1] in "Xx" and f[5] == "sky130_fd_pr__pfet_01v8":
+            out.append(tuple(x.lower() for x in f[:4]))
+    return out
+
+
+def group(d, g, s):
+    """What a PMOS from VDD charges (bitline precharge, SA core, SR latch, or None), and the
+    net at its other end."""
+    if "vdd" not in (d, s):
+        return None, None
+    other = s if d == "vdd" else d
+    if g == "pre_b":
+        return "pre", other
+    if other in ("dout", "doutb"):
+        return "sr", other
+    if other.startswith("xsa_"):
+        return "sa", other
+    return None, None
+
+
+def split_devices():
+    """{group: [(device path, supply node, node at its other end)]}: the eight bits' slices
+    (extracted) and odd columns' precharge (schematic), and the PRE_B chain's PMOS in tr_ctrl."""
+    if not os.path.exists(EXTRACTED):
+        raise SystemExit(f"{EXTRACTED} missing: signoff extract signoff/colslice.toml tr_colslice")
+    in_slice = [(name,) + group(d, g, s) for name, d, g, s in pmos(EXTRACTED)]
+    in_pre = [(name,) + group(d, g, s)
+              for name, d, g, s in pmos(os.path.join(CELLS, "tr_precharge.spice"))]
+    devs = {"pre": [], "sa": [], "sr": []}
+    for b in range(8):
+        for name, k, other in in_slice:
+            if k:
+                node = SLICE_PORT.get(other, "xb{b}.xev." + other).format(b=b)
+                devs[k].append((f"xb{b}.xev.{name}", "vddb", node))
+        for name, k, other in in_pre:
+            if k:
+                devs[k].append((f"xb{b}.xod.xpre.{name}", "vddb", COLUMN_PORT[other].format(b=b)))
+    if not all(devs.values()):
+        raise SystemExit(f"column split: a group has no device: {devs}")
+    devs["preb"] = [(f"xctrl.{st}.xp", "vddc", out) for st, out in
+                    (("xpb0", "xctrl.pb0"), ("xpb1", "xctrl.pb1"), ("xpb2", "pre_b"))]
+    return devs
+
+
+def column_split(win):
+    """Measures and figures of the split, over the reads' window."""
+    devs = split_devices()
+    body, saves = [], []
+    for k, items in devs.items():
+        body.append(f"let i_{k} = 0 * time")
+        for path, sup, node in items:
+            dev = DEV.format(path=path)
+            body.append(f"let i_{k} = i_{k} + abs({dev}) * (2 * ((v({sup}) - v(xram.{node})) gt 0) - 1)")
+            saves += [dev, f"v(xram.{node})"]
+        body.append(f"meas tran c_{k} integ i_{k} {win}")
+        body.append(f"let sp_{k} = c_{k} * vs * 1e12 / 8")
+    saves += ["v(vddb)", "v(vddc)"]
+    body.append("let sp_other = e_columns_pj - sp_pre - sp_sa - sp_sr")
+    body += figures([("e_col_precharge_pj", "sp_pre"), ("e_col_sa_core_pj", "sp_sa"),
+                     ("e_col_sr_latch_pj", "sp_sr"), ("e_col_other_pj", "sp_other"),
+                     ("e_preb_chain_pj", "sp_preb")])
+    return body, sorted(set(saves), key=saves.index)
+
 
 def read_energy():
     """Ten reads alternating between two words of complementary data (0x55 at word 0, 0xAA at
@@ -558,6 +666,8 @@ def read_energy():
     body += figures([("e_read_pj", " + ".join(n for n, _ in shares))] +
                     [(n, n) for n, _ in shares] + [("read_errors", "errs"),
                     ("e_write_pj", f"({wsum}) * 1e12 / 8")])
+    split_body, split_saves = column_split(f"from={ta:.3f}n to={tb:.3f}n")
+    body += split_body
     about = ("* read_energy: energy per FAST read at tt, mean of 8 reads of alternating complementary\n"
              "* words, from all supplies and the IBIAS pin, with its shares by block (DR8): control\n"
              "* flops and clock, timer with its reference pin, row decoder and wordlines, columns\n"
@@ -566,12 +676,15 @@ def read_energy():
              "* (datasheet), and the written words read back (read_errors counts every read).")
     return deck("tittle-ram read_energy", about, {0: cyc}, False, {0: words}, body,
                 [f"v(q{b})" for b in range(8)] + [f"i(v{r})" for r in RAILS] + ["i(vdda)"] +
-                ["i(vibm)", "v(ibias)", "v(vdda)"], split=True)
+                ["i(vibm)", "v(ibias)", "v(vdda)"] + split_saves, split=True)
+
+
+DECKS = (array_rw, read_timing, read_mc, half_select, wake, standby, read_energy)
 
 
 def main():
     os.makedirs(os.path.join(BENCHES, "inc"), exist_ok=True)
-    for make in (array_rw, read_timing, read_mc, half_select, wake, standby, read_energy):
+    for make in DECKS:
         for path, text in make().items():
             with open(os.path.join(BENCHES, path), "w") as f:
                 f.write(text)

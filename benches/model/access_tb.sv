@@ -28,6 +28,12 @@ module access_tb;                      // -DCORNER='"tt"' -DFAST=1
     cycle(0, 0, 0, 0);
     if (q !== 8'haa || tq <= te - 10) $fatal(1, "model read wrong: %h", q);
     $display("t_model_ns = %0.4f", tq - (te - 10));
+    // the stages as the model compiled them from model/delays.svh
+    $display("clk_go_ns = %0.4f", ram.t_clk_go(`CORNER, `FAST != 0));
+    $display("go_wlen_ns = %0.4f", ram.t_go_wlen(`CORNER, `FAST != 0));
+    $display("wlen_sae_ns = %0.4f", ram.t_wlen_sae(`CORNER, `FAST != 0));
+    $display("sae_dout_ns = %0.4f", ram.t_sae_dout(`CORNER, `FAST != 0));
+    $display("dout_q_ns = %0.4f", ram.t_dout_q(`CORNER, `FAST != 0));
     $finish;
   end
 endmodule

@@ -31,7 +31,8 @@ CQ  q 0 {cq}
 
 .control
 save v(vdd) v(sae) v(dout) v(q) v(dl) v(dlb)
-tran 5p 40n uic
+* largest step 2.5 ps: on 5 ps steps the last one, at 40 ns, shrank to 6e-24 s and ngspice stopped
+tran 5p 40n 0 2.5p uic
 let vh = v(vdd)[0] / 2
 meas tran ts2 when v(sae)=$&vh rise=2
 meas tran ts3 when v(sae)=$&vh rise=3

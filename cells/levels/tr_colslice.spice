@@ -20,5 +20,5 @@ XC15 BL BLB WL15 VDDA VSS tr_cell
 XPRE BL BLB PRE_B VDD tr_precharge
 XMUX BL BLB DL DLB SEL SELB VDD VSS tr_muxleg
 XWD  DL DLB DIN WEN VDD VSS tr_wdrv
-XSA  DL DLB SAE PRE_B DOUT DOUTB VDD VSS tr_sa
+XSA  DL DLB SAE DOUT DOUTB VDD VSS tr_sa
 .ends tr_colslice

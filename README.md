@@ -30,46 +30,45 @@ marks a figure whose bench holds the extracted slices, "schematic" one that hold
 |---|---|---|---|---|---|
 | bit errors, checkerboard and inverse, both settings, all 32 words | 0 | 0 | every corner (20 runs) | extracted | met |
 | array_tt (first light) / address-unique pattern (DR4) | 0 | 0 / 0 | tt / tt, ss_hot, FAST | extracted | met |
-| FAST read access, CLK to Q | <= 4.0 ns | 2.88 ns | ss_hot | extracted | met (stretch 3.0 ns met too) |
-| differential at sense enable, FAST / SAFE | >= 100 / 150 mV | 521 / 1698 mV | ss_hot | extracted | met |
-| the same at every corner, signed toward the data (R3) | >= 100 / 150 mV | 426 / 1674 mV | fs_hot | extracted | met |
-| read SNM, worst mean - 4 x worst sigma | >= 60 mV | 284 mV (mean 324.7 at sf_cold, sigma 10.2 at fs_hot) | 5 corners x 100 samples | schematic | met |
-| write margin, worst mean - 4 x worst sigma | >= 100 mV | 512 mV (mean 610.9 at fs_hot, sigma 24.6 at tt) | 5 corners x 100 samples | schematic | met |
-| standby leakage, SLEEP, CLK stopped | <= 15 uA | 0.328 uA | ff_hot | extracted | met |
-| read energy per FAST read | <= 5 pJ | 7.42 pJ (6.52 with the slice on the schematic) | tt | extracted | **unmet**, pending after three attempts |
+| FAST read access, CLK to Q | <= 4.0 ns | 2.983 ns | ss_hot | extracted | met (stretch 3.0 ns met too) |
+| differential at sense enable, FAST / SAFE | >= 100 / 150 mV | 390 / 1567 mV | ss_hot | extracted | met |
+| the same at every corner, signed toward the data (R3) | >= 100 / 150 mV | 355 / 1557 mV | fs_hot / sf_cold | extracted | met |
+| read SNM, worst mean - 4 x worst sigma | >= 60 mV | 346 mV (mean 381.3 at sf_cold, sigma 8.8 at ff_hot) | 5 corners x 100 samples | schematic | met |
+| write margin, worst mean - 4 x worst sigma | >= 100 mV | 427 mV (mean 516.8 at fs_hot, sigma 22.5 at tt) | 5 corners x 100 samples | schematic | met |
+| standby leakage, SLEEP, CLK stopped | <= 15 uA | 0.240 uA | ff_hot | extracted | met |
+| read energy per FAST read | <= 5 pJ | 5.47 pJ: control 1.39, timer 1.36, decoder 0.76, columns 1.67 (bitline precharge 0.72, SA core 0.71, SR latch 0.24), Q 0.29; PRE_B chain 0.42 of the control's | tt | extracted | **unmet**, pending (attempt 2 of 3 of the lean column) |
 | half-select flips (the odd word written first, 16 reads, writes back) | 0 | 0 | every corner, both settings | extracted | met |
 | the same with every device under a mismatch draw (R5) | 0 | 0 | fs_hot, SAFE, 4 samples | extracted | met |
 | stretch: zero errors in SAFE at 1.45 V, 0 and 70 C | 0 | 0 | ss_hot | extracted | met |
-| timed model against the macro's read, FAST / SAFE | <= 10 % (goal 5 %) | 4.0 / 3.9 % (tt / ff_hot) | every corner | model; extracted | met |
+| timed model against the macro's read, FAST / SAFE | <= 10 % (goal 5 %) | 3.4 / 2.3 % (tt / ff_hot) | every corner | model; extracted | met |
+| own: the model's stages against the cells' (R7) | +-1 % | 0.02 % | every corner, both settings | model; extracted | met |
 | March C- engine on the model, both settings, five corners | 0 failures | 0 | model at every corner | model | met |
-| March C- engine on sky130hd, 10 ns: setup / hold slack / DRC violations | >= 0 / >= 0 ns / 0 | 0.383 ns (ss_n40C_1v60) / 0.220 ns (ff_100C_1v95) / 0 | the cells' slow and fast Liberty, 5 % derate | routed, RC extracted | met |
-| own: the engine's pins all timed / the model's own bench | 0 / 0 | 0 / 0 | | routed; model | met |
-| own: the model's FAST access / WLEN to SAE, FAST (plan budget) | <= 4.0 / 0.75 ns | 2.82 / 0.552 ns | ss_hot | model | met |
+| March C- engine on sky130hd, 10 ns: setup / hold slack / DRC violations | >= 0 / >= 0 ns / 0 | 0.733 ns / 0.164 ns / 0 | the cells' slow and fast Liberty, 5 % derate | routed, RC extracted | met |
+| own: the engine's pins all timed / the model's own bench (R8) | 0 / 0 | 0 / 0 | | routed; model | met |
+| own: the model's FAST access / WLEN to SAE, FAST (plan budget) | <= 4.0 / 0.75 ns | 2.953 / 0.572 ns | ss_hot | model | met |
 | own: the decoder through all 16 addresses | 0 | 0 | every corner | schematic | met |
-| own: wl_race (DR7) / at 1.45 V | >= 0.1 ns | 0.356 ns (ff_hot) / 0.844 ns | every corner / ss_hot | extracted | met |
-| own: dl_hold (DR5) | >= 50 mV | 471 mV | fs_hot | extracted | met |
+| own: wl_race (DR7) / at 1.45 V | >= 0.1 ns | 0.337 ns (ff_hot) / 0.859 ns | every corner / ss_hot | extracted | met |
+| own: dl_hold (DR5) | >= 50 mV | 393 mV | ss_hot | extracted | met |
 | own: read errors in read_timing, both settings (R2) | 0 | 0 | every corner | extracted | met |
-| own: read path under mismatch, FAST (R3): least differential / errors | >= 100 mV / 0 | 374 mV / 0 | ss_hot, sf_cold, 10 samples each | extracted | met |
-| own: SA offset on its real load: sigma / mean / abs(mean) + 4 sigma (R2) | 12.5 / +-50 / 50 mV | 7.38 / -0.83 / 30.4 mV | tt, ss_hot x 100 samples | extracted | met |
-| own: SA searches at the bound / latch memory (R2) | 0 / +-5 mV | 0 / 0.59 mV | every sample | extracted | met |
-| own: wake after 100 ns of SLEEP (DR3) | 0 | 0 | ss_hot, ff_hot, sf_cold | extracted | met |
+| own: read path under mismatch, FAST (R3): least differential / errors | >= 100 mV / 0 | 277 mV / 0 | ss_hot, sf_cold, 10 samples each | extracted | met |
+| own: SA offset on its real load: sigma / mean / abs(mean) + 4 sigma (R2) | 12.5 / +-50 / 50 mV | 10.29 / -1.99 / 43.2 mV | tt, ss_hot x 100 samples | extracted | met |
+| own: SA searches at the bound / latch memory (R2) | 0 / +-5 mV | 0 / 0.88 mV | every sample | extracted | met |
+| own: wake after 100 ns of SLEEP (DR3), with SLEEP falling in a CLK-high phase (R6) | 0 | 0 | ss_hot, ff_hot, sf_cold | extracted | met |
 | own: IBIAS pin in SLEEP / headroom awake (DR1) | <= 10 nA / >= 350 mV | 0.29 nA / 826 mV | ff_hot / sf_cold | extracted | met |
-| own: standby with CLK running in SLEEP (DR11) | <= 15 uA | 0.319 uA | ff_hot | extracted | met |
-| own: block budgets: WL rise, Q driver, PRE_B rise (also at ss, -40 C), write pulse, DONE after SAE, capture | | 0.143 ns, 0.262 ns, 0.118 / 0.143 ns, 1.73 ns, 0.652 ns, 0 | worst corners | schematic | met |
-| slice: DRC, LVS, its write-read bench | 0 errors, matched, 0 | as required | tt, ss_hot, ff_hot | extracted | met (SIGNOFF PASS) |
-| planted faults | each caught | all 10 caught: rows_aliased, q_bits_shorted, mirror_grounded, even_leg_off, even_leg_off_dv, fast_pair_one_unit (macro), march_skip_r0 (engine), model_no_hold (model), macro_pins_untimed (engine SDC); blb_mcon_missing (slice) | | | met |
+| own: standby with CLK running in SLEEP (DR11) | <= 15 uA | 0.258 uA | ff_hot | extracted | met |
+| own: block budgets: WL rise, Q driver, PRE_B rise (also at ss, -40 C), write pulse, DONE after SAE, capture | | 0.143 ns, 0.284 ns, 0.115 / 0.140 ns, 1.72 ns, 0.658 ns, 0 | worst corners | schematic | met |
+| slice: DRC, LVS, its write-read bench; tr_colarray (R9) | 0 errors, matched, 0 | as required; 335.9 um2 (goal 340) | tt, ss_hot, ff_hot | extracted | met (SIGNOFF PASS) |
+| planted faults | each caught | all 12 caught: rows_aliased, q_bits_shorted, mirror_grounded, even_leg_off, even_leg_off_dv, fast_pair_one_unit (macro), march_skip_r0, model_reads_d (engine), model_no_hold, model_stale_stage (model), macro_pins_untimed (engine SDC); blb_mcon_missing (slice) | | | met |
 
-Run: `.ci/run` on a clean clone of commit ca17d68 with an empty HOME, 2026-12-25 (5615 s on 8
-cores: spec rows 5252 s, planted faults 329 s). The slice's sign-off: SIGNOFF PASS. The macro's:
-SIGNOFF FAIL on one item only, the pending row of even_leg_off, which that run caught (1 bit of
-read_energy_errors, in the read-back that read_energy gained with its writes), so the row had to
-go. Every other row is met or on the pending list (read_energy). Of its figures, the 575 that the
-earlier run of 909ab4b also made equal that run's but one: wake at sf_cold, 8 bits then, 0 now.
-
-The row went in commit 1432df0. On a clean clone of that commit `signoff run --only faults` was
-started: eight faults were each caught again (even_leg_off by 1 bit, as before); its clean
-baseline (the whole spec once more) and model_no_hold (caught in the whole run) were stopped
-unfinished for time, so that commit has no whole run of its own.
+Run: `.ci/run` on a clean clone of commit 33a506a with an empty HOME, 2026-12-26 (4739 s on 8
+cores: spec rows 4375 s, planted faults 342 s). The slice's sign-off: SIGNOFF PASS. The macro's:
+SIGNOFF OPEN, its one failed item the pending row read_energy (5.47 pJ); every other row and goal
+is met and every planted fault caught. The commits after it change README.md and doc/, comments in
+cells/tr_cell.spice, cells/tr_sa.spice and benches/blocks/ctrl_timer.sp, a planted fault's
+header (its hunks still apply), signoff/pending's reason text, and the deck generator's structure
+with every generated deck byte for byte the same (tests/test_decks.py); no device, source,
+measure or limit. After them: pytest 44 passed, `make colslice` SIGNOFF PASS, `signoff lock`
+LOCK PASS; the whole `.ci/run` was not repeated.
 
 ## The drawn column slice
 
@@ -78,8 +77,9 @@ build/gds/tr_colslice.gds; layout/CONVENTIONS.txt has its layers and line positi
 precharge at the top, 16 mirrored cells between two tap rows, one mux leg, the write driver
 and the SA, all on the kit's ordinary logic rules. The cells' n-well is on VDDA, the
 periphery's wells on VDD. The SA's input pair and cross-coupled pairs sit in one row mirrored
-about the SA's axis with dummies at its ends, SAE running up the axis between SN and SP; DL and
-DLB are drawn alike (3.14 fF of wiring each in the SA). `make colslice` signs it off alone
+about the SA's axis, with no dummies on the tail's diffusion since the lean column's redraw,
+SAE running up the axis between SN and SP; DL and DLB are drawn alike (5.720 and 5.719 fF of
+wiring over the slice, SN and SP 3.334 and 3.344 fF). `make colslice` signs it off alone
 (signoff/colslice.toml: Magic and KLayout DRC, netgen LVS against
 cells/levels/tr_colslice.spice, a write-read bench on its extraction at tt, ss_hot and ff_hot,
 and the planted fault blb_mcon_missing). Picture: doc/tr_colslice.png (`make plot`).
@@ -87,10 +87,10 @@ and the planted fault blb_mcon_missing). Picture: doc/tr_colslice.png (`make plo
 | figure | value | run |
 |---|---|---|
 | bit cell | 5.84 x 1.40 um = 8.18 um2, against the estimate of about 9 um2 (5.4 x 1.7) | drawn pitch |
-| slice | 5.84 x 59.3 um = 346.4 um2 (cells and taps 25.3 um high, SA 16.4, write driver 7.4) | CI, colslice, tr_colslice.area_um2 |
+| slice | 6.10 x 55.07 um = 335.9 um2 bounding box, 321.6 um2 at the 5.84 um pitch (column core 32.9 um high, SA 12.2, write driver 7.4) | CI, colslice, tr_colslice.area_um2 |
 | Magic and KLayout DRC, netgen LVS | 0 errors, matched | CI, colslice |
 | read errors, write 1 and 0 then read | 0 | CI, colslice, tt, ss_hot, ff_hot |
-| wiring of the slice | 114 fF in all: BL 6.2 fF, DL 7.3, PRE_B 10.8, SAE 5.2, a WL 1.7 | Magic extraction ("c") |
+| wiring of the slice | 99.5 fF in all: BL 6.0 fF, BLB 6.1, DL 5.7, PRE_B 1.5, SAE 4.5, a WL 1.5 to 1.7 | Magic extraction ("c"), `signoff extract signoff/colslice.toml tr_colslice` at c351ec6 |
 
 The even columns' inner nets are named as in a flat extraction: a cell's nodes are
 `v(xram.xs.xb0.xev.xc0_q)` and `..._qb` (xcN for row N); DL and DLB are the bit's
@@ -101,8 +101,10 @@ The even columns' inner nets are named as in a flat extraction: a cell's nodes a
 model/tittle_ram.sv is the macro's pins in SystemVerilog for simulation (not synthesis): 32 x 8
 storage, one access per CLK rise, Q changing only after a read, X on Q for a read whose
 address, CE or SPEED is unknown or whose inputs break the 0.5 ns setup or hold, accesses
-ignored in SLEEP and X within 30 ns of SLEEP falling. Its access time is the sum of the read
-path's stages,
+ignored in SLEEP and X within 30 ns of SLEEP falling. An edge with CE moving in its setup or hold
+window may or may not be an access: the addressed word goes X unless WE = 0, and Q unless WE = 1;
+so does an access within 10 ns of the last, and a read still in flight when another edge comes.
+Its access time is the sum of the read path's stages,
 
     t_access = t_clk_go + t_go_wlen + t_wlen_sae(SPEED) + t_sae_dout + t_dout_q
 
@@ -112,24 +114,28 @@ benches/model_match.py --collect; the corner is the parameter CORNER). The bench
 (tr_ctrl, tr_timer, tr_rowdec on the macro's measured loads, benches/model/ctrl_path.sp), then
 the column path (the extracted slice, the odd column's leg and tr_dout into cq, with WL, PRE_B
 and SAE placed as the first stage measured them, benches/model/col_path.sp), then the model in
-Icarus (benches/model/access_tb.sv), and compares the model's access time with a whole-macro
-read of the same run (read_timing's deck): error_pct, limit 10 %, goal 5 %.
+Icarus compiled against model/delays.svh as it ships (benches/model/access_tb.sv), and compares
+the model's access time with a whole-macro read of the same run (read_timing's deck): error_pct,
+limit 10 %, goal 5 %. It prints the stages it measured (which `make model` collects) and
+stage_drift_pct, the model's stage that differs most from them (row model_stages_current,
+within 1 %): a table not regenerated after a cell change fails there.
 
 | corner | FAST: model / macro, ns | error | SAFE: model / macro, ns | error |
 |---|---|---|---|---|
-| tt | 1.959 / 2.040 | 4.0 % | 3.094 / 3.183 | 2.8 % |
-| ss_hot | 2.818 / 2.883 | 2.3 % | 4.066 / 4.135 | 1.7 % |
-| ff_hot | 1.495 / 1.556 | 4.0 % | 2.546 / 2.649 | 3.9 % |
-| sf_cold | 2.744 / 2.841 | 3.4 % | 4.074 / 4.184 | 2.6 % |
-| fs_hot | 2.422 / 2.517 | 3.8 % | 3.591 / 3.702 | 3.0 % |
+| tt | 2.039 / 2.111 | 3.4 % | 3.168 / 3.212 | 1.4 % |
+| ss_hot | 2.953 / 2.983 | 1.0 % | 4.191 / 4.241 | 1.2 % |
+| ff_hot | 1.539 / 1.581 | 2.7 % | 2.583 / 2.644 | 2.3 % |
+| sf_cold | 2.857 / 2.898 | 1.4 % | 4.178 / 4.242 | 1.5 % |
+| fs_hot | 2.532 / 2.557 | 1.0 % | 3.691 / 3.733 | 1.1 % |
 
-Run: model_match at five corners and both settings (`signoff sim`, 2026-12-25, the runs that
-model/delays.svh was made from). The model reads 1.7 to 4.0 % early at every corner, mostly in
-the control path, and mostly from the macro deck's coarser time step (0.1 ns against the stage
-bench's 5 ps). At tt, FAST, CLK to GO / GO to WLEN / WLEN to SAE read 0.478 / 0.541 / 0.386 ns
-in the stage bench, 0.486 / 0.575 / 0.405 ns in the same bench at a 0.1 ns step, and 0.485 /
-0.586 / 0.435 ns inside the macro read (runs by hand on model_match's decks, 2026-12-25). The
-macro's access figures likely read a few per cent long.
+Run: model_match in the CI run named under Results (33a506a), against model/delays.svh as
+`make model` wrote it on the lean column's merged design (stage drift at most 0.02 %). The model
+reads 1.0 to 3.4 % early at every corner, mostly in the control path, and mostly from the macro
+deck's coarser time step (0.1 ns against the stage bench's 5 ps): at tt, FAST, on the design
+before the lean column, CLK to GO / GO to WLEN / WLEN to SAE read 0.478 / 0.541 / 0.386 ns in the stage
+bench, 0.486 / 0.575 / 0.405 ns in the same bench at a 0.1 ns step, and 0.485 / 0.586 / 0.435 ns
+inside the macro read (runs by hand on model_match's decks, 2026-12-25). The macro's access
+figures likely read a few per cent long.
 
 ## The self-test engine
 
@@ -137,13 +143,21 @@ rtl/march_cm.sv runs March C- (up w0; up r0,w1; up r1,w0; down r0,w1; down r1,w0
 the 32 words with two data backgrounds (0x00/0xFF and the address-unique word), in SAFE and
 then FAST; it drives SPEED itself, changing it only between idle cycles, and reports done, fail,
 the first failing address and its setting. Its pins to the macro launch at the falling clock
-edge, so the macro's 0.5 ns setup and hold have 5 ns each. tb/tb_march.sv runs it on the timed
+edge, so the macro's 0.5 ns setup and hold have 5 ns each. A read drives the complement of the
+expected word on D, so a macro whose reads return D fails. tb/tb_march.sv runs it on the timed
 model at all five corners (tb/logic_sim.sh, bench bist_sim): it checks every access against its
-own March stream, the counts of reads and writes, SPEED, the pin timing, a pass with one model
-bit stuck (the engine must fail at word 13), and X on any output after reset. flow/ takes it
+own March stream (D on reads too), the counts of reads and writes, SPEED, the pin timing, a pass
+with one model bit stuck (the engine must fail at word 13), and X on any output after reset. The
+SDC takes mem_q as valid 4.242 ns after CLK, the datasheet's SAFE access at sf_cold. flow/ takes it
 through the kit's stock OpenROAD flow on sky130hd at 10 ns (bench bist_flow, `make flow`).
 
-ENGINE_TABLE
+| figure | value | run |
+|---|---|---|
+| March C- on the model, both settings, five corners (bist_sim) | 0 failures; with one model bit stuck the engine fails at word 13 | CI |
+| the flow at 10 ns: setup / hold slack (ss_n40C_1v60 / ff_100C_1v95) | 0.733 / 0.164 ns | CI, bist_flow |
+| at the macro's pins: setup / hold slack | 1.832 / 1.203 ns | CI, bist_flow |
+| untimed ports / router and KLayout DRC violations | 0 / 0 | CI, bist_flow |
+| leakage (the kit's Liberty) | 0.00085 uA | CI, bist_flow |
 
 ## The two commands
 
@@ -154,7 +168,9 @@ ENGINE_TABLE
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges (outside CI;
 the table is in doc/design_review.rst), `make cost` tables the last sign-off's core-minutes and
-memory by bench.
+memory by bench. `make caphigh` runs read_timing's rows at ss_hot with the slice's wiring
+capacitance at the kit's cap-high corner, which the sign-off's extraction does not reach
+(build/caphigh; about 4 minutes on 2 cores; signoff/pending).
 
 `make flow` takes the March C- engine (rtl/march_cm.sv) through the kit's stock flow on sky130hd
 and times it (build/flow; about 3 minutes on 2 cores). `make model` runs model_match at the five
@@ -199,7 +215,7 @@ FAIL or ERROR fails CI.
 | meas/ | SNM (largest square in the smaller lobe) and write margin, with pytest tests in tests/ |
 | signoff/ | tittle_ram.limits.toml (equal copy of the lock), tittle_ram.toml (cells, benches, own rows, faults), colslice.toml (the drawn slice alone), pending |
 | tests/faults/ | planted faults (patches) that signoff applies to a copy: rows_aliased, q_bits_shorted, mirror_grounded, even_leg_off, fast_pair_one_unit (macro); march_skip_r0 (engine); model_no_hold (model); macro_pins_untimed (the engine's SDC); blb_mcon_missing (slice) |
-| tools/ | setup.sh (what the targets install), crossings.sh (`make crossings`), cost_table.py (`make cost`), long_runs.py (the long runs' tables), plots.py and datasheet_tables.py (`make plots`) |
+| tools/ | setup.sh (what the targets install), caphigh.py (`make caphigh`), crossings.sh (`make crossings`), cost_table.py (`make cost`), long_runs.py (the long runs' tables), plots.py and datasheet_tables.py (`make plots`) |
 | doc/datasheet.md | pins, timing, margins, standby, energy, area, each figure with its view and run |
 | doc/long_runs.md | the long runs: what ran, on which commit, their results and misses, and what did not run |
 | doc/design_review.rst | the review findings and the run or row that shows each closed, the crossings, CI's cost |

@@ -25,6 +25,10 @@ timed SystemVerilog model) or **drawn** (the layout's geometry), and names its r
 | IBIAS | in | 20 uA into the pin from a PMOS mirror (never an ideal source); < 10 nA flows in SLEEP |
 | VDD, VDDA, VSS | supply | periphery, array rail (tied to VDD), ground |
 
+SLEEP's fall takes effect only while CLK is low: an edge is taken only after CLK has been low
+with SLEEP low, so a fall within a CLK-high phase starts no access, and t_wake counts from the
+later of SLEEP's fall and CLK's fall.
+
 Inputs are driven through 1 kohm from 100 ps edges in every bench; each Q drives 20 fF.
 
 ## Timing
@@ -37,80 +41,83 @@ Inputs are driven through 1 kohm from 100 ps edges in every bench; each Q drives
 | t_wake, SLEEP falling to the next access edge | 19.5 ns tested (limit 30 ns) | extracted: wake, 0 bit errors at ss_hot, ff_hot, sf_cold (CI) |
 
 Read access, CLK rising to Q valid (ns): worst bit and read of read_timing, extracted (CI), and
-the timed model's sum of stages (model, model_match runs of 2026-12-25).
+the timed model's sum of stages (model, model_match in the same CI run).
 
 | corner | FAST, extracted | FAST, model | SAFE, extracted | SAFE, model |
 |---|---|---|---|---|
-| tt (1.80 V, 25 C) | 2.040 | 1.959 | 3.183 | 3.094 |
-| ss_hot (1.62 V, 125 C) | 2.884 | 2.818 | 4.135 | 4.066 |
-| ff_hot (1.98 V, 125 C) | 1.554 | 1.495 | 2.649 | 2.546 |
-| sf_cold (1.62 V, -40 C) | 2.841 | 2.744 | 4.184 | 4.074 |
-| fs_hot (1.62 V, 125 C) | 2.517 | 2.422 | 3.702 | 3.591 |
+| tt (1.80 V, 25 C) | 2.110 | 2.039 | 3.212 | 3.168 |
+| ss_hot (1.62 V, 125 C) | 2.983 | 2.953 | 4.239 | 4.191 |
+| ff_hot (1.98 V, 125 C) | 1.557 | 1.539 | 2.643 | 2.583 |
+| sf_cold (1.62 V, -40 C) | 2.898 | 2.857 | 4.242 | 4.178 |
+| fs_hot (1.62 V, 125 C) | 2.557 | 2.532 | 3.733 | 3.691 |
 
 FAST meets the specification's 4.0 ns at the slow corner, and its 3.0 ns stretch. SAFE is not
 bounded by the specification. Access time per corner and setting: doc/access_by_corner.png.
 
-Read stages of the model (model/delays.svh), ns, FAST / SAFE where they differ:
+Read stages of the model (model/delays.svh, `make model` on 33a506a's cells), ns, FAST / SAFE
+where they differ:
 
 | corner | CLK to GO | GO to WLEN | WLEN to SAE | SAE to DOUT | DOUT to Q |
 |---|---|---|---|---|---|
-| tt | 0.478 | 0.541 | 0.386 / 1.520 | 0.339 | 0.216 |
-| ss_hot | 0.668 | 0.774 | 0.552 / 1.801 | 0.521 | 0.302 |
-| ff_hot | 0.365 | 0.411 | 0.290 / 1.338 | 0.269 / 0.271 | 0.161 |
-| sf_cold | 0.681 | 0.776 | 0.516 / 1.844 | 0.442 | 0.329 |
-| fs_hot | 0.567 | 0.665 | 0.478 / 1.647 | 0.460 | 0.252 |
+| tt | 0.459 | 0.549 | 0.400 / 1.529 | 0.387 | 0.244 |
+| ss_hot | 0.644 | 0.791 | 0.572 / 1.812 | 0.600 / 0.597 | 0.348 |
+| ff_hot | 0.350 | 0.402 | 0.301 / 1.346 | 0.304 / 0.303 | 0.182 |
+| sf_cold | 0.657 | 0.823 / 0.824 | 0.540 / 1.859 | 0.483 / 0.484 | 0.355 |
+| fs_hot | 0.547 | 0.663 | 0.494 / 1.656 | 0.533 / 0.531 | 0.295 |
 
 ## Sense margin
 
 | figure | value | how |
 |---|---|---|
-| data-line differential at SAE, FAST / SAFE, ss_hot | 521 / 1698 mV (limits 100 / 150) | extracted, read_timing (CI) |
-| the same, least over the five corners | 426 / 1674 mV (fs_hot) | extracted, read_timing (CI) |
-| the same under mismatch, FAST, least of 10 samples at ss_hot and 10 at sf_cold | 374 mV, 0 read errors | extracted, read_mc (CI) |
-| SA input offset on its data-line load: mean, sigma | -0.83 mV, 7.38 mV (tt); -0.64, 7.18 (ss_hot) | extracted, sa_offset, 100 samples a corner (CI) |
-| SA offset, abs(mean) + 4 sigma | 30.4 mV (limit 50) | as above |
+| data-line differential at SAE, FAST / SAFE, ss_hot | 390 / 1567 mV (limits 100 / 150) | extracted, read_timing (CI) |
+| the same, least over the five corners | 355 mV (fs_hot) / 1557 mV (sf_cold) | extracted, read_timing (CI) |
+| the same under mismatch, FAST, least of 10 samples at ss_hot and 10 at sf_cold | 277 mV, 0 read errors | extracted, read_mc (CI) |
+| SA input offset on its data-line load: mean, sigma | -1.99 mV, 10.29 mV (tt); -1.65, 9.92 (ss_hot) | extracted, sa_offset, 100 samples a corner (CI) |
+| SA offset, abs(mean) + 4 sigma | 43.2 mV (limit 50) | as above |
 
 ## Cell margins (schematic, 100 mismatch samples a corner, CI)
 
 | corner | read SNM mean | sigma | mean - 4 sigma | write margin mean | sigma | mean - 4 sigma |
 |---|---|---|---|---|---|---|
-| tt | 384.4 | 9.7 | 345.8 | 805.9 | 24.6 | 707.4 |
-| ss_hot | 344.7 | 10.0 | 304.7 | 677.1 | 24.1 | 580.7 |
-| ff_hot | 332.1 | 10.2 | 291.2 | 940.2 | 20.0 | 860.1 |
-| sf_cold | 324.7 | 9.3 | 287.5 | 768.7 | 24.3 | 671.7 |
-| fs_hot | 370.3 | 10.2 | 329.3 | 610.9 | 24.4 | 513.2 |
+| tt | 454.8 | 8.3 | 421.8 | 722.6 | 22.5 | 632.7 |
+| ss_hot | 418.6 | 8.3 | 385.4 | 576.5 | 22.2 | 487.6 |
+| ff_hot | 419.1 | 8.8 | 383.8 | 781.5 | 17.3 | 712.5 |
+| sf_cold | 381.3 | 8.1 | 348.9 | 727.4 | 22.1 | 639.0 |
+| fs_hot | 435.8 | 8.4 | 402.3 | 516.8 | 22.5 | 427.0 |
 
 mV. Read SNM with the wordline on and both bitlines at VDD; write margin is the bitline level,
 rising from 0 V, at which the cell no longer flips. In the specification's form (worst mean
-less four times the worst sigma over the corners): read SNM 284 mV (limit 60), write margin
-512 mV (limit 100). The read butterfly at tt with its square: doc/snm_butterfly_tt.png.
+less four times the worst sigma over the corners): read SNM 346 mV (limit 60), write margin
+427 mV (limit 100), with the lean column's cell (access 0.42/0.3 um). The read butterfly at tt with its square: doc/snm_butterfly_tt.png.
 The long Monte Carlo run (`make mc-long`, 1,000 samples a corner, schematic, doc/long_runs.md)
-gives read SNM mean - 4 sigma 290 mV at worst (sf_cold) and write margin 506 mV (fs_hot); the
-least single samples are 293 and 511 mV.
+was made on the cell before the lean column (access 0.55/0.2 um): read SNM mean - 4 sigma 290 mV at
+worst (sf_cold) and write margin 506 mV (fs_hot); it has not been run on the present cell.
 
 ## Standby and energy
 
 | figure | value | how |
 |---|---|---|
-| standby, SLEEP, CLK stopped, ff_hot (1.98 V, 125 C) | 0.328 uA (limit 15) | extracted, standby (CI) |
-| the same with CLK running | 0.319 uA | extracted, standby (CI) |
-| standby, tt (1.80 V, 25 C) | 0.049 uA | extracted, standby at tt (`signoff sim`, 2026-12-25) |
+| standby, SLEEP, CLK stopped, ff_hot (1.98 V, 125 C) | 0.240 uA (limit 15) | extracted, standby (CI) |
+| the same with CLK running | 0.258 uA | extracted, standby (CI) |
+| standby, tt (1.80 V, 25 C) | 0.049 uA | extracted, standby at tt (`signoff sim`, 2026-12-25, on the design before the lean column) |
 | IBIAS pin in SLEEP, ff_hot | 0.29 nA (limit 10) | extracted, standby (CI) |
-| read energy, FAST, tt, every Q and address bit toggling | 7.42 pJ (limit 5: **unmet**) | extracted, read_energy (CI) |
-| shares of that read: control, timer, decoder, columns, Q, array | 2.21, 1.45, 0.88, 2.60, 0.29, 0.00 pJ | as above |
-| write energy, tt, every cell of the word flipping | 6.74 pJ | extracted, read_energy at tt (`signoff sim`, 2026-12-25) |
-| self-test engine's leakage (not in the macro's standby) | 0.00085 uA at tt | the kit's Liberty, bist_flow (`signoff sim`, 2026-12-25) |
+| read energy, FAST, tt, every Q and address bit toggling | 5.47 pJ (limit 5: **unmet**) | extracted, read_energy (CI; the same figures in `signoff sim` at 6b6989e, whose cells are 33a506a's) |
+| shares of that read: control, timer (with the IBIAS pin), decoder, columns, Q, array | 1.39, 1.36, 0.76, 1.67, 0.29, 0.00 pJ | as above |
+| the columns' split: bitline precharge, SA core, SR latch, the rest; PRE_B chain (in the control's share) | 0.72, 0.71, 0.24, 0.00; 0.42 pJ | as above |
+| write energy, tt, every cell of the word flipping | 5.48 pJ | extracted, read_energy at tt (as above) |
+| self-test engine's leakage (not in the macro's standby) | 0.00085 uA at tt | the kit's Liberty, bist_flow (CI) |
 
-The read energy misses its limit after three recorded attempts (doc/failures.md): the SA core
-and latch (1.25 pJ) and the bitlines' full swing under the cell's read current (1.05 pJ) are
-what is left, and both need tr_sa and tr_cell to change with the slice redrawn.
+The read energy misses its limit (doc/failures.md): of the control's and timer's
+2.75 pJ, about 1.2 pJ charge the lines the array sets (PRE_B, SEL, SAE, WLEN, RA) and 0.25 pJ
+is the bias, which flows all cycle; in the columns the bitlines swing fully under the wordline
+(0.72 pJ) and the SA's own nodes take 0.71 pJ, both set by the drawn slice.
 
 ## Area
 
 | figure | value | how |
 |---|---|---|
 | bit cell | 5.84 x 1.40 um = 8.18 um2 | drawn (layout/tr_colslice.py) |
-| column slice (16 cells, precharge, mux leg, write driver, SA) | 5.84 x 59.3 um = 346.4 um2 | drawn, colslice (CI) |
+| column slice (16 cells, precharge, mux leg, write driver, SA) | 6.10 x 55.07 um = 335.9 um2 bounding box (321.6 um2 at the 5.84 um pitch) | drawn, colslice (CI) |
 | macro, estimate | about 8,100 um2 | not drawn: 8 slices and 8 plain columns (16 cells, precharge, mux leg: 5.84 x 35.5 um each) 4,430 um2, and 730 periphery devices (control, timer, decoder, Q drivers) at the slice periphery's 5.1 um2 a device, 3,700 um2 |
 
 The drawn slice: doc/tr_colslice.png.
@@ -118,11 +125,10 @@ The drawn slice: doc/tr_colslice.png.
 ## Reads at ss_hot
 
 doc/read_fast_ss_hot.png and doc/read_safe_ss_hot.png: a FAST and a SAFE read at ss_hot (WL, BL and BLB,
-SAE, Q), read_timing's deck of the CI run of 909ab4b rerun with those lines saved (tools/plots.py).
+SAE, Q), read_timing's deck of the CI run of 33a506a rerun with those lines saved (tools/plots.py).
 
 ## Runs
 
-CI: `.ci/run` on a clean clone of commit ca17d68 with an empty HOME, 2026-12-25 (README,
-Results). Its figures equal those of the earlier CI run of 909ab4b in every row that both ran,
-but wake at sf_cold (0 bits now); the plots that name 909ab4b show the same figures.
-`signoff sim` runs: one bench at one corner on this machine, 2026-12-25.
+CI: `.ci/run` on a clean clone of commit 33a506a with an empty HOME, 2026-12-26 (README,
+Results, which lists what the commits after it change). `signoff sim` runs: one bench at
+one corner on this machine, on the dates given.

@@ -30,6 +30,13 @@ Each failure met while designing, with its cause and its fix, block by block.
   one inverter, still >= 0.13 ns of margin at ff_hot.
 - **A slow charging transient was read as standby leakage in the SA bench.** Cause: the current
   was taken at 46 ns while the tail node still charged. Fix: measured from 180 to 200 ns.
+- **sa_offset's 1.6 ns transient a bisection step could not be cut for CI's time.** SAE is up
+  at 0.3 ns, so the step looked long. A copy of the deck printed, over the 20 steps of each run,
+  the last time SP - SN had the other sign than at the end and the last time it was under VDD/2:
+  at ss_hot the sign settled as late as 1.135 ns and the split stayed under VDD/2 to 1.6 ns in
+  one sample of ten (tt: 0.785 and 1.335 ns; build/tdec/run, 10 samples each). Cause: the late
+  steps are the near-metastable ones, 0.1 to 0.2 mV from the offset, which the search needs.
+  Fix: none; the step stays at 1.6 ns, 0.47 ns past the latest sign seen.
 
 ## tr_ctrl, tr_timer and their bench (ctrl_timer)
 - **A flop output sat mid-rail and drew 900 uA.** Cause: an internal node `q` and the port `Q`
@@ -50,6 +57,20 @@ Each failure met while designing, with its cause and its fix, block by block.
   converts it (0.129 ns at ss_hot).
 - **A spurious access at 5 ns in the block bench.** Cause: the operating point failed at fs_hot
   and the GO latch resolved at random. Fix: `.ic` on the GO flop and a first CE = 0 edge.
+- **SLEEP falling in a CLK-high phase wrote a word (R6).** Cause: the sleep latch cleared SLPI as
+  soon as SLEEP fell, so CK = CLK./SLPI rose mid-phase, the flops took the pins and a write ran on
+  a bias still waking. The wake bench's R6 case (SLEEP falls 2 ns into the high phase, CE = WE =
+  1, 0xFF on D for word 7, which holds 0x00) read word 7 as 0xFF with the old cell (8 bits, tt,
+  schematic). Fix: a CLK.SLPI branch holds SLPI until CLK is low; 0 bits.
+- **A shorter SLEEP stretch in ctrl_timer, for CI's time, moved its standby currents.** Two tries
+  (build/ctl/after-v1: 300 to 200 ns; after-v2: 300 to 240 ns, the settling before each window
+  as before, windows of 20 ns for 50) left every row's figure and the wake and energy figures
+  equal and cut the analysis by 18 to 47 %, but i_sleep_ua went from 0.094 to 0.159 and 0.222 uA
+  at tt (build/ctl/before). Cause: SPEED rises at the start of the CLK-stopped window (200 ns),
+  and its switching charge, about 4.3 fC, is averaged into the window: the three windows give
+  9 nA of leakage plus 4.3 fC over the window's length, so i_sleep_ua is nine tenths that
+  charge. i_sleep_clk_ua (0.046 to 0.083 uA) still falls through its window. Fix: none yet; the
+  bench keeps its 300 ns. No row reads these figures (standby's rows judge the macro's currents).
 
 ## The macro and its benches
 - **read_timing's first run showed no SAE in the first reads.** Cause: it ran while tr_ctrl was
@@ -106,6 +127,27 @@ Each failure met while designing, with its cause and its fix, block by block.
   (1.25 pJ, frozen) and the full bitline swing set by tr_cell's read current (1.05 pJ, frozen)
   are 2.3 pJ; the fixed loads (PRE_B 134 fF, SEL 72 fF, SAE 70 fF, WL, Q) another 1.5 pJ; 5 pJ
   needs both frozen cells to change (see the pending list).
+- **Read energy, lean column attempt 1 (slice redrawn): 5.99 pJ extracted, unmet
+  (target 4.5).** Change: precharge PMOS 0.84 -> 0.42 um, no DL precharge in tr_sa, no PRE_B
+  strap, mux legs 1.0 -> 0.6 um, access 0.42/0.3, the StrongARM compact with no tail dummies;
+  control, timer and decoder as before. Result (read_energy, tt, FAST, slice extracted,
+  build/runs/esplit3 at f898bfb, whose cells are c351ec6's): 5.987 pJ, read_errors 0: control
+  1.77, timer 1.38, decoder 0.87, columns 1.66, Q 0.29; the columns' split from the run itself:
+  bitline precharge 0.70, SA core 0.73, SR latch 0.24, the rest 0.00; PRE_B chain 0.55 (in the
+  control's share). On the schematic 5.41 pJ. Cause of the miss: the periphery was still sized
+  for the old loads (PRE_B 134 fF now ~40, SEL 72 fF now ~55), and the bitlines still swing
+  fully: a wordline of 0.23 to 0.27 ns takes the low bitline to 0.07 V on the schematic, and a
+  longer access device (L 0.45, tried) cut the precharge share only 0.60 -> 0.52 pJ.
+- **Read energy, lean column attempt 2 (control, timer and decoder trimmed to their loads, merged):
+  5.47 pJ extracted, unmet.** Change: the control and timer trims and the decoder trims above,
+  together (6b6989e). Result (read_energy, tt, FAST, slice extracted, build/runs/comb_e): 5.473
+  pJ, read_errors 0: control 1.39, timer 1.36, decoder 0.76, columns 1.67, Q 0.29; columns' split
+  from the run: bitline precharge 0.72, SA core 0.71, SR latch 0.24, the rest 0.00; PRE_B chain
+  0.42. Cause of the miss: the periphery now drives its loads with little to spare (SAE 103 fF,
+  PRE_B 72, WLEN ~70, SEL 69, RA 13 x 8, Q) and the bias flows all cycle; 0.5 pJ more must come
+  from the column's bitline swing and SA nodes, which are drawn. Not tried in this session: the
+  bias held between accesses (about 0.17 pJ), bitlines precharged lower or a read wordline
+  below VDD, a lighter SA tail (these three with the slice redrawn).
 - **PRE_B rose in 0.165 ns at the slow corner and -40 C (budget 0.15 ns).** Cause: found by the
   crossings run (ctrl_timer, ss at -40 C, 1.62 V): a cold slow PMOS at 1.62 V has less drive than
   at 125 C, and the last stage had been sized at ss_hot only. Fix: 23 -> 27 um; 0.143 ns there,
@@ -121,6 +163,51 @@ Each failure met while designing, with its cause and its fix, block by block.
   time; the same deck with the default step control reads every word right (wake, sf_cold, run
   by hand on CI's deck). Fix: wake keeps the defaults; array_rw and half_select keep the looser
   control, which read right in all their CI runs (26 and 14), but they rest on it.
+- **Read energy of the lean column, control and timer: 5.99 to 5.58 pJ, unmet (goal about 1 pJ off the
+  two).** Change: the D flops on a clock of their own, CKD = CLK.WE.SLPB, with WE from the WE
+  flop's master (transparent while CK is low, closed through the high phase: no glitch), so a read
+  clocks 7 flops, not 15; clock drivers halved; PRE_B chain at 0.65 for its present load (72 fF
+  a rise, was 134); SEL flop output 2 to 1.2 um, RA flops 1.26/1.68 to 0.84/1.26; SAE driver at
+  0.8. Result (read_energy at tt, FAST, slice extracted; `signoff sim`, 2026-12-26): 5.580 pJ, read_errors 0:
+  control 1.42 (was 1.77), timer 1.36 with the pin (was 1.38), decoder 0.86, columns 1.66, Q 0.29.
+  Split (scratch copy of that deck, a supply a group): control: RA flops 0.38 (every address bit
+  toggles), PRE_B 0.43 (last stage 0.24, pre-drivers 0.19), SEL flop 0.23, clock 0.14, CE flop
+  0.11, GO 0.12, sleep 0.02, D flops and their clock 0.00; timer: SAE driver 0.32 and its AOI
+  0.06, WLEN 0.20, DONE 0.12, kill gate 0.11, pair A 0.10, PB leg 0.09, enables 0.08, WLS 0.04,
+  tap 1 0.03, the IBIAS pin 0.16. Cause of the shortfall: most of the timer is loads the array
+  sets (SAE 100 fF, WLEN ~70 fF: 0.52 pJ) and the bias that flows all cycle (0.25 pJ); its gates
+  off the timed path are 0.3 pJ in all. What it cost: GO trails the last RA edge by 6 ps at
+  sf_cold and 28 ps at ss, -40 C (was 68 to 153 ps; wl_race keeps 0.34 ns, ff_hot), SEL settles
+  0.34 ns after GO at sf_cold (dv at SAE, FAST, 324 mV least, ss_hot), and FAST access at ss_hot
+  is 2.97 ns. Next: the bias held between accesses, a lighter SA tail.
+- **ctrl_timer's SAE load was 57 fF; the macro's SAE takes 100 fF a rise.** Cause: the first
+  trim for the lean column scaled the old 70 fF by the SA's area instead of measuring it. An ammeter at
+  each driver's output in read_energy's deck (tt, slice extracted) gives PRE_B 72, SAE 103, SEL
+  69 and RA 13 fF a rise. Fix: the bench carries SAE 100 fF and SEL 69 fF; PRE_B keeps 85 fF, a
+  margin for the wiring at cap-high. Ammeters on nets held low while their neighbours fall (GO,
+  CK, WLEN) read more than their drivers' supplies give (GO 70 against 40 fC); the excess can only come from VSS through the driver's
+  NMOS (an undershoot, not examined), so their loads are taken from the supply split.
+- **Read energy, decoder share (lean column): 0.871 -> 0.763 pJ, short of the 0.2 pJ cut.**
+  Change: off-path gates at minimum width (gating NAND2's PMOS on PA, row NAND2's PMOS on PB),
+  A-side predecoder NAND2 halved, the four row NAND2 of a PB line on one shared 4 um footer,
+  PB driver and B-side NAND2 scaled to the lighter line, row NMOS on PAG 3 -> 2.5 um, replica
+  at quarter scale. Runs (read_energy, tt, FAST, slice extracted; total = control, timer,
+  decoder, columns, Q): main 5.987 = 1.773, 1.383, 0.871, 1.664, 0.290 (build/e0); sizing and
+  footer 5.844, decoder 0.787 (e1); lighter margin stage 5.839, decoder 0.764 (e2); quarter
+  replica 5.819, decoder 0.743 (e3); kept 5.814 = 1.720, 1.378, 0.763, 1.664, 0.288 (e4).
+  Cause of the shortfall: the rest is load (a scratch rowdec bench, a supply a group, tt): WL
+  and its driver ~0.27, WL driver gate ~0.11 (set by wl_rise, 0.143 ns at sf_cold), PAG and PB
+  lines with 15 fF of wire each ~0.24, replica ~0.09, PGB ~0.075. The footer gives back +0.024
+  of its -0.037: a PAG-high row on a PB-low line shares WLB with the floating footer node.
+- **The lighter replica made the read 90 ps slower at tt (e3).** Cause: DECRDY, not the
+  timer's tap, sets WLEN in the macro (main, tt: tap 50.66 ns, DECRDY 50.84, WLEN 51.04), and
+  the quarter copy carried the margin NAND2 on a quarter line while the smaller margin stage
+  slowed DECRDY's edge into the timer: WLEN +82 ps, SAE +90 ps. Fix: margin stage as before,
+  quarter copy trimmed (line PMOS 0.5 um, wire 3 fF) to the old race margin at ff_hot (rowdec
+  0.104 ns, 0.1035 before); DECRDY +9 ps at tt, +15 at ss_hot, +51 at sf_cold (narrow devices
+  slow there), -7 at ff_hot. read_timing FAST, kept against main's decoder on the same decks
+  (build/rt4, build/rt0): access 2.087 / 2.074 ns at tt, 2.934 / 2.935 at ss_hot, 2.871 /
+  2.822 at sf_cold; dv at SAE 342 / 405, 286 / 292, 519 / 542 mV.
 
 ## The drawn slice
 - **The bit cell did not fit the first 5.6 um pitch.** Cause: the two centre gate contacts of
@@ -160,6 +247,25 @@ Each failure met while designing, with its cause and its fix, block by block.
 - **Diffusion contacts centred in an end section sat 0.05 um from the gate** (licon.11: 0.055).
   Cause: an end section is 0.27 um wide, an inner one 0.28. Fix: an end contact is placed 0.055 um
   from its gate.
+- **Abutted columns failed DRC in their tap rows (review R9).** Cause: the tap rows' VSS
+  contacts and vias sat 0.115 and 0.14 um inside both column edges at one height, so two
+  abutted columns put them 0.23 um apart (84 Magic and 18 KLayout marks in a trial array of two
+  slices and two plain columns; the slice alone was clean). Fix: the edge contacts centred on
+  the column boundary, drawn whole in each column so that the neighbours' coincide; tr_colarray
+  (two bits) is signed off beside the slice.
+- **Mirrored neighbours still failed after that fix.** Cause: the cells' VSS contact and the
+  precharge's and mux leg's npc stopped short of the edge, so a mirrored column met them at
+  less than the spacing. Fix: the cells' VSS mcon on the column edge and both npc carried to
+  it; tr_colarray's last plain column is mirrored so that this case stays in the sign-off.
+- **The lean column's redraw (precharge 0.42, mux legs 0.6, access 0.42/0.3, compact SA) needed
+  several rounds of Magic and KLayout DRC and of LVS before it closed**: the access gate's
+  longer poly against the pull-down's diffusion, a bitline contact off its met1 line, the mux
+  legs' li stubs, and in the compacted SA poly, implant and an open X net. Each was moved or
+  redrawn until `make colslice` gave DRC 0 and LVS matched (3be568d, 09fc9d5).
+- **Two slices cannot abut.** Their periphery blocks' n-wells would sit 0.24 um apart; a bit is
+  a slice and a plain column, so an array never places two slices side by side.
+- **A cell for DRC alone cannot be signed off.** signoff judges every drawn cell with LVS too,
+  so tr_colarray has a schematic of its own (cells/levels/tr_colarray.spice).
 
 ## The March C- engine and its bench (bist_sim)
 - **$isunknown read 1 on known values.** Cause: Icarus 13 gives $isunknown of a concatenation
@@ -178,6 +284,12 @@ Each failure met while designing, with its cause and its fix, block by block.
 - **An engine that launched at the rising edge passed tb_march** (the model only printed its
   hold warnings). Fix: the bench counts every pin change within 0.5 ns of a CLK rise, and
   tb/logic_sim.sh counts the model's warnings as failures too.
+- **The engine could not see a macro whose reads return D (review R10).** Cause: it drove the
+  expected word on D during reads and compared Q with it, so a write driver left on during reads
+  (the SA sensing the driven data lines) gave Q equal to the expected word: with such a model
+  copy the engine's fail flag stayed 0 in the good run. Fix: a read drives the complement of the
+  expected word, and the compare takes the complement of D back; tb_march checks D on every
+  read.
 
 ## The timed model and model_match
 - **The model's delays read -1 for every corner** (in a first Icarus run). Cause: Icarus 13
@@ -190,6 +302,38 @@ Each failure met while designing, with its cause and its fix, block by block.
   non-zero exit) fails a stage.
 - **The model's write of a word with WE unknown stored D.** Cause: the first draft made the word
   X only with an unknown address. Fix: an unknown WE writes X into the addressed word.
+- **model_match judged a model built from its own run (review R7).** Cause: the bench wrote
+  delays.svh into its run folder and compiled the model with -I on that folder, so the shipped
+  model/delays.svh was never compared. Fix: the model is compiled against model/delays.svh; the
+  run prints its measured stages (read by `--collect`) and the model's own, and
+  stage_drift_pct gives the stage that differs most (row model_stages_current).
+- **The first drift figure could not see a planted stale stage.** Cause: it parsed the tt line of
+  delays.svh with a pattern, and a line added ahead of it (the planted fault) changes what the
+  model returns but not what the pattern reads. Fix: the access bench prints the stages as the
+  compiled model returns them.
+- **The stale-stage patch would not apply to a regenerated table.** Cause: its only context
+  after the inserted line was a line of figures, which `make model` rewrites; GNU patch's fuzz
+  drops context at both ends alike. Fix: the generator puts a column label after each function's
+  first line, and the patch's context is those two fixed lines.
+- **`make model` would stop on a stale table.** Cause: signoff sim exits 1 when the model rows
+  fail, which a stale table makes them do, so --collect never ran. Fix: the target goes on to
+  --collect, which fails on any run that printed no stages.
+- **The model wrote a word cleanly, or not at all, where the macro may or may not access (review
+  R8).** Cause: CE was sampled as any input: CE falling 0.3 ns before a write's edge gave no
+  access, CE rising 0.3 ns after an idle edge gave none, and SAFE reads on a 3 ns cycle returned
+  data. Fix: CE moving within the setup or hold window makes that edge an uncertain access (the
+  addressed word X unless WE = 0, Q X unless WE = 1); an access within 10 ns of the last is
+  broken, and so is a read still in flight when another edge comes.
+- **A first check of the CE cases passed for the wrong reason.** Cause: it expected Q to be X
+  after CE rose in an idle edge's hold window with WE = 1, but Q was already X from the read
+  before. Fix: a known word is read first, and the check is that Q holds it.
+- **model_match stopped at the last time point of col_path at tt, SAFE, after the lean column's trims
+  (`make model`: "Timestep too small; time = 4e-08, timestep = 6.25e-24").** Cause, as far as
+  runs of that deck show: the stop follows the run's end, not the circuit (ending at 39.9, 40 or
+  41 ns it stopped at its last point; at 36 ns it ran through with the same figures; Gear
+  integration stopped too), with the column quiet for 6 ns before; every measure had been made,
+  but a run that stops is a failed run. Fix: col_path's largest step 2.5 ps (with 2.5 or 10 ps
+  the deck runs through; figures within 0.1 %).
 
 ## The March C- engine's flow (bist_flow)
 - **Setup was timed at the wrong slow corner.** The first flow took the hot slow Liberty

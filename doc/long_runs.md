@@ -187,3 +187,20 @@ finished; the tables read each run's own log.
 | sa-seed2 | sa_offset | sa_offset_mv | sf_cold | 4 | 0 | 0.12 | 4.96 | -19.71 | 19.95 | -4.30 | 6.45 | 0.12 / 4.96 | schematic |
 | sa-seed2 | sa_offset | sa_offset_mv | fs_hot | 4 | 0 | 0.68 | 7.31 | -28.56 | 29.93 | -7.62 | 9.67 | 0.68 / 7.31 | schematic |
 
+## Reruns on the lean column (2026-12-26)
+
+Six groups of `make array-extracted` again, each `make ax/GROUP CORES=1 PATTERNS=2`, one or two
+at a time beside other work, on the lean column and the redrawn slice with the bit-error decks'
+present step control (device bypass alone, no trtol): the two groups that had read wrong under
+the loosened control (L1, L2), and pattern 2 in SAFE at the four corners that had not been run.
+The cells are those of c351ec6 in every run (f898bfb changed benches and docs only); the
+control, timer and decoder trims that came after are not in them.
+
+| group | commit | bits wrong | ngspice run (rusage, total elapsed) |
+|---|---|---|---|
+| sf_cold FAST, pattern 2 (L2) | c351ec6 | 0 | 531 s |
+| ff 125 C 1.62 V FAST, pattern 2 (L1) | c351ec6 | 0 | 444 s |
+| tt SAFE, pattern 2 | f898bfb | 0 | 489 s |
+| ss_hot SAFE, pattern 2 | f898bfb | 0 | 527 s |
+| sf_cold SAFE, pattern 2 | f898bfb | 0 | 696 s |
+| fs_hot SAFE, pattern 2 | f898bfb | 0 | 516 s |
