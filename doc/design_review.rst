@@ -75,6 +75,8 @@ with the figure of that run. "CI" is the ``.ci/run`` named in the README; "sim" 
      - WL off early, access L >= 0.2 um, a 1:4 PMOS mirror; shares printed by block
      - locked ``read_energy`` with its shares; attempts in doc/failures.md
      - **unmet** (CI): 5.47 pJ with the slice extracted against 5 pJ, with its columns' split printed; on the pending list
+       after the lean column's third attempt (scratch runs of a faster wordline fall, a wordline and a precharge
+       level below VDD: none under 5 pJ at tt that still reads at ss_hot and sf_cold)
    * - DR9
      - SNM and write-margin budgets were not in the goal's form (worst mean less 4 x worst sigma)
      - high
@@ -200,7 +202,8 @@ with the figure of that run. "CI" is the ``.ci/run`` named in the README; "sim" 
      - make array-extracted (doc/long_runs.md); the rerun by hand in build/diag; the same group
        again, ``make ax/ff_125_1v62.fast CORES=1 PATTERNS=2``
      - met (make ax/ff_125_1v62.fast at c351ec6, the lean column and the redrawn slice, bypass
-       alone): 0 bits, an ngspice run of 444 s
+       alone): 0 bits, an ngspice run of 444 s; c351ec6 is of an earlier history of the lean
+       column that was not kept (doc/long_runs.md)
    * - L2
      - array_rw read word 24 (row 12, the drawn slice) as its complement, 0x07 for 0xF8 (8 bits),
        at sf_cold, FAST, pattern 2 (make array-extracted); the same deck with the default step
@@ -266,7 +269,7 @@ with the figure of that run. "CI" is the ``.ci/run`` named in the README; "sim" 
      - none in this draw: the redraw kept the straps at x = 0.40 and 5.20 um and DL, DLB at 1.25
        and 4.35 um (layout/CONVENTIONS.txt); swapping a strap or shielding both lines alike is
        the fix when the slice is next drawn
-     - Magic extraction at c351ec6 (``signoff extract signoff/colslice.toml tr_colslice``): DL
+     - Magic extraction at 5a6edaa (``signoff extract signoff/colslice.toml tr_colslice``): DL
        2.880 fF to VSS and 0.610 to VDD, DLB 2.734 to VDD and 0.756 to VSS, of 5.72 fF of
        wiring each
      - open: no bench puts noise on the supplies
@@ -304,7 +307,7 @@ with the figure of that run. "CI" is the ``.ci/run`` named in the README; "sim" 
      - an own check in its place: ``make caphigh`` scales every wiring capacitor of the slice's
        extraction by the kit's sw_fox_cap at cap-high (1.19) and runs read_timing's rows at
        ss_hot; a pending row whose reason starts with 'tool:'
-     - ``make caphigh`` (outside CI), on the design of 6b6989e
+     - ``make caphigh`` (outside CI) at 5a6edaa, 2026-12-26
      - every limit met (FAST access 3.020 ns against 4); the 3.0 ns stretch missed there by 20 ps
        (met at nominal, 2.983 ns); pending, tool
 Crossings
@@ -448,7 +451,8 @@ sample:
   (doc/failures.md).
 - ctrl_timer, not cut: a SLEEP stretch of 240 ns for 300 cut its analysis by 18 to 37 % with
   every row's figure equal, but moved its standby currents, whose windows the bench's SPEED edge
-  pollutes (doc/failures.md).
+  polluted (doc/failures.md); the windows are clear of it now, and the shorter stretch was not
+  tried again.
 
 After the cut, 668 to 725 core-minutes: 99 minutes at the measured factor, 108 at the reckoned
 one. The CI run of 33a506a, with bypass alone and the lean column's lighter periphery, took 4739 s (79

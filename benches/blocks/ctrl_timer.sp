@@ -17,7 +17,7 @@ Vib   ibm ibias 0                       $ ammeter: current into the IBIAS pin
 
 * digital inputs: 100 ps edges through rsrc
 .include $ROOT/benches/blocks/inc/ctrl_timer.stim.inc
-Vspd spd_s 0 PWL(0 {vdd} 34.95n {vdd} 35.05n 0 199.95n 0 200.05n {vdd})
+Vspd spd_s 0 PWL(0 {vdd} 34.95n {vdd} 35.05n 0 57.95n 0 58.05n {vdd})
 Rspd spd_s speed {rsrc}
 Vslp slp_s 0 PWL(0 0 50.45n 0 50.55n {vdd} 249.95n {vdd} 250.05n 0)
 Rslp slp_s sleep {rsrc}
@@ -172,15 +172,16 @@ Cd7 din7 0 5f
 .meas tran sae_wr1_max_v max v(sae) from=20n to=29.9n
 .meas tran sae_wr2_max_v max v(sae) from=50n to=59.9n
 * ---- standby: CLK running 60..150 ns, stopped from 155 ns; SLEEP until 250 ns ----
+* windows: four whole CLK periods, and 200..248 ns; SPEED moves at 35 and 58 ns only
 .meas tran go_sleep_max_v max v(go) from=60n to=269n
 .meas tran wlen_sleep_max_v max v(wlen) from=60n to=269n
-.meas tran i_clk_run_c avg i(vdd) from=100n to=150n
-.meas tran i_clk_run_t avg i(vddt) from=100n to=150n
-.meas tran i_clk_stop_c avg i(vdd) from=200n to=250n
-.meas tran i_clk_stop_t avg i(vddt) from=200n to=250n
+.meas tran i_clk_run_c avg i(vdd) from=102.5n to=142.5n
+.meas tran i_clk_run_t avg i(vddt) from=102.5n to=142.5n
+.meas tran i_clk_stop_c avg i(vdd) from=200n to=248n
+.meas tran i_clk_stop_t avg i(vddt) from=200n to=248n
 .meas tran i_clk_run_avg param='i_clk_run_c+i_clk_run_t'
 .meas tran i_clk_stop_avg param='i_clk_stop_c+i_clk_stop_t'
-.meas tran i_pin_sleep avg i(vib) from=200n to=250n
+.meas tran i_pin_sleep avg i(vib) from=200n to=248n
 .meas tran i_sleep_clk_ua param='-i_clk_run_avg*1e6'
 .meas tran i_sleep_ua param='(-i_clk_stop_avg+i_pin_sleep)*1e6'
 .meas tran i_ibias_sleep_na param='i_pin_sleep*1e9'

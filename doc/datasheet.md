@@ -101,7 +101,7 @@ worst (sf_cold) and write margin 506 mV (fs_hot); it has not been run on the pre
 | the same with CLK running | 0.258 uA | extracted, standby (CI) |
 | standby, tt (1.80 V, 25 C) | 0.049 uA | extracted, standby at tt (`signoff sim`, 2026-12-25, on the design before the lean column) |
 | IBIAS pin in SLEEP, ff_hot | 0.29 nA (limit 10) | extracted, standby (CI) |
-| read energy, FAST, tt, every Q and address bit toggling | 5.47 pJ (limit 5: **unmet**) | extracted, read_energy (CI; the same figures in `signoff sim` at 6b6989e, whose cells are 33a506a's) |
+| read energy, FAST, tt, every Q and address bit toggling | 5.47 pJ (limit 5: **unmet**) | extracted, read_energy (CI; the same figures in `signoff sim` at 5a6edaa, build/re_base) |
 | shares of that read: control, timer (with the IBIAS pin), decoder, columns, Q, array | 1.39, 1.36, 0.76, 1.67, 0.29, 0.00 pJ | as above |
 | the columns' split: bitline precharge, SA core, SR latch, the rest; PRE_B chain (in the control's share) | 0.72, 0.71, 0.24, 0.00; 0.42 pJ | as above |
 | write energy, tt, every cell of the word flipping | 5.48 pJ | extracted, read_energy at tt (as above) |

@@ -69,8 +69,12 @@ Each failure met while designing, with its cause and its fix, block by block.
   at tt (build/ctl/before). Cause: SPEED rises at the start of the CLK-stopped window (200 ns),
   and its switching charge, about 4.3 fC, is averaged into the window: the three windows give
   9 nA of leakage plus 4.3 fC over the window's length, so i_sleep_ua is nine tenths that
-  charge. i_sleep_clk_ua (0.046 to 0.083 uA) still falls through its window. Fix: none yet; the
-  bench keeps its 300 ns. No row reads these figures (standby's rows judge the macro's currents).
+  charge. i_sleep_clk_ua (0.046 to 0.083 uA) still falls through its window. Fix: SPEED now
+  rises at 58 ns, after the last access before SLEEP; the CLK-running window spans four whole
+  periods (102.5 to 142.5 ns) and the stopped one ends 2 ns before SLEEP falls (200 to 248 ns).
+  At tt i_sleep_ua is 0.009 uA (the leakage) and i_sleep_clk_ua 0.026; at ff_hot 0.115 and
+  0.155 (build/ct2, 300 ns as before; every row's figure unchanged). The shorter stretch was not
+  tried again. No row reads these figures (standby's rows judge the macro's currents).
 
 ## The macro and its benches
 - **read_timing's first run showed no SAE in the first reads.** Cause: it ran while tr_ctrl was
@@ -131,7 +135,8 @@ Each failure met while designing, with its cause and its fix, block by block.
   (target 4.5).** Change: precharge PMOS 0.84 -> 0.42 um, no DL precharge in tr_sa, no PRE_B
   strap, mux legs 1.0 -> 0.6 um, access 0.42/0.3, the StrongARM compact with no tail dummies;
   control, timer and decoder as before. Result (read_energy, tt, FAST, slice extracted,
-  build/runs/esplit3 at f898bfb, whose cells are c351ec6's): 5.987 pJ, read_errors 0: control
+  build/runs/esplit3 at f898bfb, whose cells are c351ec6's; both commits of an earlier history
+  that was not kept, doc/long_runs.md): 5.987 pJ, read_errors 0: control
   1.77, timer 1.38, decoder 0.87, columns 1.66, Q 0.29; the columns' split from the run itself:
   bitline precharge 0.70, SA core 0.73, SR latch 0.24, the rest 0.00; PRE_B chain 0.55 (in the
   control's share). On the schematic 5.41 pJ. Cause of the miss: the periphery was still sized
@@ -140,7 +145,7 @@ Each failure met while designing, with its cause and its fix, block by block.
   longer access device (L 0.45, tried) cut the precharge share only 0.60 -> 0.52 pJ.
 - **Read energy, lean column attempt 2 (control, timer and decoder trimmed to their loads, merged):
   5.47 pJ extracted, unmet.** Change: the control and timer trims and the decoder trims above,
-  together (6b6989e). Result (read_energy, tt, FAST, slice extracted, build/runs/comb_e): 5.473
+  together (in 5a6edaa). Result (read_energy, tt, FAST, slice extracted, build/re_base): 5.473
   pJ, read_errors 0: control 1.39, timer 1.36, decoder 0.76, columns 1.67, Q 0.29; columns' split
   from the run: bitline precharge 0.72, SA core 0.71, SR latch 0.24, the rest 0.00; PRE_B chain
   0.42. Cause of the miss: the periphery now drives its loads with little to spare (SAE 103 fF,
@@ -148,6 +153,24 @@ Each failure met while designing, with its cause and its fix, block by block.
   from the column's bitline swing and SA nodes, which are drawn. Not tried in this session: the
   bias held between accesses (about 0.17 pJ), bitlines precharged lower or a read wordline
   below VDD, a lighter SA tail (these three with the slice redrawn).
+- **Read energy, lean column attempt 3 (scratch, not landed): no route under 5 pJ on the present
+  architecture.** Copies of read_energy's deck (tt, build/re_base) and read_timing's (FAST,
+  build/rt_base and build/rt_all) at 5a6edaa, each with one change in its cells, 2026-12-26
+  (ngspice by hand, outside the repository):
+  the kill inverters twice as wide, 5.446 pJ (bitline precharge 0.725 -> 0.695); with the WL
+  driver's NMOS 4 -> 8 um too, 5.456 (0.658, decoder +0.023): the pulse cannot end much earlier
+  without the runt above. The WL drivers' PMOS on an ideal rail below VDD, its charge counted as
+  drawn from VDD: 1.3 V 4.80 pJ (bitline precharge 0.075, SA core 0.83), 1.4 V 4.99; but at
+  ss_hot 1.25 V leaves 109 mV at SAE and 1.12 V 7 to 8 mV, so a level one threshold below VDD
+  (about 1.1 V there) loses the slow corner. The bitline precharge on an ideal rail: 1.0 V 4.97
+  pJ (SA core 0.71 -> 0.52 at the lower common mode), 1.2 V 5.09, 1.4 V 5.19; from an NMOS
+  follower (10 um, gate and drain on VDD) 5.01 at tt, but its rail runs 0.84 to 1.13 V at ss_hot
+  and 0.95 to 1.12 V at sf_cold, where the StrongARM reads 16 and 24 bits wrong (24 at 1.45 V)
+  and FAST access is 3.6 ns. Cause of the miss: the FAST wordline is a few gate delays wide (the
+  decoder filters a shorter pulse), so the bitlines' swing is the cell's current over that
+  pulse, which the slow corner needs whole; each way left to cut it needs a level held over the
+  corners (a regulated precharge or wordline rail) and an SA sized for the lower common mode,
+  with the slice redrawn. The row stays pending at 5.47 pJ.
 - **PRE_B rose in 0.165 ns at the slow corner and -40 C (budget 0.15 ns).** Cause: found by the
   crossings run (ctrl_timer, ss at -40 C, 1.62 V): a cold slow PMOS at 1.62 V has less drive than
   at 125 C, and the last stage had been sized at ss_hot only. Fix: 23 -> 27 um; 0.143 ns there,
@@ -261,7 +284,7 @@ Each failure met while designing, with its cause and its fix, block by block.
   several rounds of Magic and KLayout DRC and of LVS before it closed**: the access gate's
   longer poly against the pull-down's diffusion, a bitline contact off its met1 line, the mux
   legs' li stubs, and in the compacted SA poly, implant and an open X net. Each was moved or
-  redrawn until `make colslice` gave DRC 0 and LVS matched (3be568d, 09fc9d5).
+  redrawn until `make colslice` gave DRC 0 and LVS matched.
 - **Two slices cannot abut.** Their periphery blocks' n-wells would sit 0.24 um apart; a bit is
   a slice and a plain column, so an array never places two slices side by side.
 - **A cell for DRC alone cannot be signed off.** signoff judges every drawn cell with LVS too,

@@ -194,7 +194,10 @@ at a time beside other work, on the lean column and the redrawn slice with the b
 present step control (device bypass alone, no trtol): the two groups that had read wrong under
 the loosened control (L1, L2), and pattern 2 in SAFE at the four corners that had not been run.
 The cells are those of c351ec6 in every run (f898bfb changed benches and docs only); the
-control, timer and decoder trims that came after are not in them.
+control, timer and decoder trims that came after are not in them. Both commits are of an
+earlier history of the lean column that was not kept: that work went in as one commit,
+5a6edaa, whose slice extracts as c351ec6's did (99.5 fF of wiring in 570 capacitors) and whose
+control, timer and decoder carry the trims.
 
 | group | commit | bits wrong | ngspice run (rusage, total elapsed) |
 |---|---|---|---|
