@@ -118,7 +118,7 @@ with the figure of that run. "CI" is the ``.ci/run`` named in the README; "sim" 
        on the flops alone. The self-test engine's SDC (flow/march_cm.sdc) puts 0.5 ns of setup
        (-max 0.5) and of hold (-min -0.5) on mem_a, mem_d, mem_we, mem_ce and mem_speed at the
        macro's CLK rise, and mem_q from 1.0 to 4.242 ns after it (the datasheet's SAFE access at
-       sf_cold, 4.242 in read_timing on 6b6989e, build/runs/comb_rt; it was 4.0, then 4.184 before the lean column's trims); the flow repairs to that
+       sf_cold, 4.242 in read_timing in the CI run of 69bbdd7; it was 4.0, then 4.184 before the lean column's trims); the flow repairs to that
      - locked ``bit_errors`` (20 runs); row ``ctrl_capture``; locked rows ``bist_setup_slack``,
        ``bist_hold_slack``, ``bist_drc`` and row ``bist_ports_timed`` (bench ``bist_flow``);
        planted fault ``macro_pins_untimed`` (the two pin constraints removed) against
@@ -142,7 +142,7 @@ with the figure of that run. "CI" is the ``.ci/run`` named in the README; "sim" 
      - met (CI): 0 bit errors in all array and wake runs; even_leg_off caught by
        read_energy_errors (1 bit, in the read-back after read_energy's writes; the reads before
        it still pass, the off leg coupling +-24 mV into the floating data lines), and
-       even_leg_off_dv by bl_diff_fast (20.9 mV in the CI of 33a506a)
+       even_leg_off_dv by bl_diff_fast (20.9 mV in the CI of 69bbdd7)
    * - R2
      - the SA rows judged spread only: a stuck SA gives sigma 0; a 60 mV systematic offset passed
      - medium
@@ -388,7 +388,7 @@ at sf_cold with them in CI and right without (doc/failures.md). The long runs fo
 not trusted, and the default one costs about 1.7 times the analysis. With the slice extracted and these options, a
 64-cycle array run took 594 to 596 s (6,319 to 6,417 points) with four runs at once.
 
-The whole ``.ci/run`` of the README's run (commit 33a506a, 4739 s on 8 cores), by bench
+The whole ``.ci/run`` of the README's run (commit 69bbdd7, 2841 s on 8 cores), by bench
 (``make cost`` in that clone: a run's time is its log's last write less its deck's; memory is
 rusage's largest ngspice size, printed by the macro decks; the command benches, which the script
 does not read, are not in it). read_timing runs 12 decks, not 17: wl_race and dl_hold name
@@ -397,21 +397,21 @@ equal)::
 
     | bench | runs | core-minutes | longest run, min | peak memory, GB |
     |---|---|---|---|---|
-    | array_rw | 26 | 284 | 13.4 | 2.08 |
-    | half_select | 14 | 62 | 4.8 | 2.09 |
-    | read_mc | 20 | 37 | 2.2 | 2.08 |
-    | sa_offset | 200 | 26 | 0.2 | - |
-    | wake | 3 | 24 | 8.3 | 2.08 |
-    | read_timing | 12 | 24 | 2.4 | 2.08 |
-    | ctrl_timer | 6 | 19 | 3.8 | 0.53 |
-    | read_energy | 3 | 15 | 5.2 | 2.09 |
-    | standby | 3 | 8 | 3.2 | 2.08 |
-    | write_margin | 500 | 7 | 0.0 | - |
-    | decode | 10 | 6 | 1.0 | - |
+    | array_rw | 26 | 177 | 7.7 | 2.08 |
+    | half_select | 14 | 35 | 3.1 | 2.09 |
+    | sa_offset | 200 | 21 | 0.1 | - |
+    | read_mc | 20 | 17 | 1.0 | 2.08 |
+    | read_timing | 12 | 14 | 1.3 | 2.08 |
+    | wake | 3 | 12 | 4.6 | 2.08 |
+    | ctrl_timer | 6 | 9 | 1.6 | 0.53 |
+    | read_energy | 3 | 9 | 3.7 | 2.09 |
+    | write_margin | 500 | 5 | 0.0 | - |
+    | standby | 3 | 5 | 1.8 | 2.08 |
+    | decode | 10 | 4 | 0.6 | - |
     | snm | 500 | 3 | 0.0 | - |
-    | rowdec | 5 | 3 | 0.7 | - |
-    | sa_dout | 1 | 0 | 0.2 | - |
-    | all | 1303 | 520 | | |
+    | rowdec | 5 | 2 | 0.4 | - |
+    | sa_dout | 1 | 0 | 0.1 | - |
+    | all | 1303 | 314 | | |
 
 The step control of the bit-error decks now
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -455,5 +455,6 @@ sample:
   tried again.
 
 After the cut, 668 to 725 core-minutes: 99 minutes at the measured factor, 108 at the reckoned
-one. The CI run of 33a506a, with bypass alone and the lean column's lighter periphery, took 4739 s (79
-minutes; the table above), so no further cut was needed.
+one. With bypass alone and the lean column's lighter periphery, an earlier CI run on the same cells
+(33a506a, of a history that was not kept) took 4739 s (79 minutes) and that of 69bbdd7 2841 s
+(47 minutes; the table above), so no further cut was needed.

@@ -60,15 +60,12 @@ marks a figure whose bench holds the extracted slices, "schematic" one that hold
 | slice: DRC, LVS, its write-read bench; tr_colarray (R9) | 0 errors, matched, 0 | as required; 335.9 um2 (goal 340) | tt, ss_hot, ff_hot | extracted | met (SIGNOFF PASS) |
 | planted faults | each caught | all 12 caught: rows_aliased, q_bits_shorted, mirror_grounded, even_leg_off, even_leg_off_dv, fast_pair_one_unit (macro), march_skip_r0, model_reads_d (engine), model_no_hold, model_stale_stage (model), macro_pins_untimed (engine SDC); blb_mcon_missing (slice) | | | met |
 
-Run: `.ci/run` on a clean clone of commit 33a506a with an empty HOME, 2026-12-26 (4739 s on 8
-cores: spec rows 4375 s, planted faults 342 s). The slice's sign-off: SIGNOFF PASS. The macro's:
-SIGNOFF OPEN, its one failed item the pending row read_energy (5.47 pJ); every other row and goal
-is met and every planted fault caught. The commits after it change README.md and doc/, comments in
-cells/tr_cell.spice, cells/tr_sa.spice and benches/blocks/ctrl_timer.sp, a planted fault's
-header (its hunks still apply), signoff/pending's reason text, and the deck generator's structure
-with every generated deck byte for byte the same (tests/test_decks.py); no device, source,
-measure or limit. After them: pytest 44 passed, `make colslice` SIGNOFF PASS, `signoff lock`
-LOCK PASS; the whole `.ci/run` was not repeated.
+Run: `.ci/run` on a clean clone of commit 69bbdd7 with an empty HOME, 2026-12-26 (2841 s on 8
+cores: spec rows 2640 s, planted faults 186 s). The slice's sign-off: SIGNOFF PASS. The macro's:
+SIGNOFF OPEN, its one failed item the pending row read_energy (5.47 pJ, after the lean column's
+three attempts, doc/failures.md); every other row and goal is met and every planted fault
+caught. The commit after it changes README.md and doc/ (the datasheet's plots redrawn from this
+run by `make plots`) and signoff/pending's reason text; no device, source, measure or limit.
 
 ## The drawn column slice
 
@@ -90,7 +87,7 @@ and the planted fault blb_mcon_missing). Picture: doc/tr_colslice.png (`make plo
 | slice | 6.10 x 55.07 um = 335.9 um2 bounding box, 321.6 um2 at the 5.84 um pitch (column core 32.9 um high, SA 12.2, write driver 7.4) | CI, colslice, tr_colslice.area_um2 |
 | Magic and KLayout DRC, netgen LVS | 0 errors, matched | CI, colslice |
 | read errors, write 1 and 0 then read | 0 | CI, colslice, tt, ss_hot, ff_hot |
-| wiring of the slice | 99.5 fF in all: BL 6.0 fF, BLB 6.1, DL 5.7, PRE_B 1.5, SAE 4.5, a WL 1.5 to 1.7 | Magic extraction ("c"), `signoff extract signoff/colslice.toml tr_colslice` at c351ec6 |
+| wiring of the slice | 99.5 fF in all: BL 6.0 fF, BLB 6.1, DL 5.7, PRE_B 1.5, SAE 4.5, a WL 1.5 to 1.7 | Magic extraction ("c"), `signoff extract signoff/colslice.toml tr_colslice` at 5a6edaa |
 
 The even columns' inner nets are named as in a flat extraction: a cell's nodes are
 `v(xram.xs.xb0.xev.xc0_q)` and `..._qb` (xcN for row N); DL and DLB are the bit's
@@ -128,8 +125,8 @@ within 1 %): a table not regenerated after a cell change fails there.
 | sf_cold | 2.857 / 2.898 | 1.4 % | 4.178 / 4.242 | 1.5 % |
 | fs_hot | 2.532 / 2.557 | 1.0 % | 3.691 / 3.733 | 1.1 % |
 
-Run: model_match in the CI run named under Results (33a506a), against model/delays.svh as
-`make model` wrote it on the lean column's merged design (stage drift at most 0.02 %). The model
+Run: model_match in the CI run named under Results (69bbdd7), against model/delays.svh as
+`make model` wrote it on these cells (stage drift at most 0.02 %). The model
 reads 1.0 to 3.4 % early at every corner, mostly in the control path, and mostly from the macro
 deck's coarser time step (0.1 ns against the stage bench's 5 ps): at tt, FAST, on the design
 before the lean column, CLK to GO / GO to WLEN / WLEN to SAE read 0.478 / 0.541 / 0.386 ns in the stage

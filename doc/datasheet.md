@@ -54,7 +54,7 @@ the timed model's sum of stages (model, model_match in the same CI run).
 FAST meets the specification's 4.0 ns at the slow corner, and its 3.0 ns stretch. SAFE is not
 bounded by the specification. Access time per corner and setting: doc/access_by_corner.png.
 
-Read stages of the model (model/delays.svh, `make model` on 33a506a's cells), ns, FAST / SAFE
+Read stages of the model (model/delays.svh, `make model` on these cells: model_stages_current 0.02 % in CI), ns, FAST / SAFE
 where they differ:
 
 | corner | CLK to GO | GO to WLEN | WLEN to SAE | SAE to DOUT | DOUT to Q |
@@ -125,10 +125,10 @@ The drawn slice: doc/tr_colslice.png.
 ## Reads at ss_hot
 
 doc/read_fast_ss_hot.png and doc/read_safe_ss_hot.png: a FAST and a SAFE read at ss_hot (WL, BL and BLB,
-SAE, Q), read_timing's deck of the CI run of 33a506a rerun with those lines saved (tools/plots.py).
+SAE, Q), read_timing's deck of the CI run of 69bbdd7 rerun with those lines saved (tools/plots.py).
 
 ## Runs
 
-CI: `.ci/run` on a clean clone of commit 33a506a with an empty HOME, 2026-12-26 (README,
+CI: `.ci/run` on a clean clone of commit 69bbdd7 with an empty HOME, 2026-12-26 (README,
 Results, which lists what the commits after it change). `signoff sim` runs: one bench at
 one corner on this machine, on the dates given.
