@@ -199,7 +199,7 @@ with the figure of that run. "CI" is the ``.ci/run`` named in the README; "sim" 
      - medium
      - array_rw and half_select drop trtol and keep device bypass alone, which leaves the time
        points as they are (The step control of the bit-error decks, in the design review)
-     - make array-extracted (doc/long_runs.md); the rerun by hand in build/diag; the same group
+     - make array-extracted (doc/long_runs.md); the direct rerun in build/diag; the same group
        again, ``make ax/ff_125_1v62.fast CORES=1 PATTERNS=2``
      - met (make ax/ff_125_1v62.fast at c351ec6, the lean column and the redrawn slice, bypass
        alone): 0 bits, an ngspice run of 444 s; c351ec6 is of an earlier history of the lean
@@ -210,7 +210,7 @@ with the figure of that run. "CI" is the ``.ci/run`` named in the README; "sim" 
        control reads every word right, so this too is the loosened control (as L1)
      - medium
      - as L1
-     - make array-extracted, group sf_cold-fast-p2 (doc/long_runs.md); the rerun by hand with
+     - make array-extracted, group sf_cold-fast-p2 (doc/long_runs.md); the direct rerun with
        the default control (0 bits, 1,310 s of analysis against 616 s); the group again,
        ``make ax/sf_cold.fast CORES=1 PATTERNS=2``
      - met (make ax/sf_cold.fast at c351ec6, bypass alone): 0 bits, an ngspice run of 531 s

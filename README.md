@@ -131,7 +131,7 @@ reads 1.0 to 3.4 % early at every corner, mostly in the control path, and mostly
 deck's coarser time step (0.1 ns against the stage bench's 5 ps): at tt, FAST, on the design
 before the lean column, CLK to GO / GO to WLEN / WLEN to SAE read 0.478 / 0.541 / 0.386 ns in the stage
 bench, 0.486 / 0.575 / 0.405 ns in the same bench at a 0.1 ns step, and 0.485 / 0.586 / 0.435 ns
-inside the macro read (runs by hand on model_match's decks, 2026-12-25). The macro's access
+inside the macro read (ngspice run directly on model_match's decks, 2026-12-25). The macro's access
 figures likely read a few per cent long.
 
 ## The self-test engine

@@ -150,13 +150,13 @@ Each failure met while designing, with its cause and its fix, block by block.
   from the run: bitline precharge 0.72, SA core 0.71, SR latch 0.24, the rest 0.00; PRE_B chain
   0.42. Cause of the miss: the periphery now drives its loads with little to spare (SAE 103 fF,
   PRE_B 72, WLEN ~70, SEL 69, RA 13 x 8, Q) and the bias flows all cycle; 0.5 pJ more must come
-  from the column's bitline swing and SA nodes, which are drawn. Not tried in this session: the
+  from the column's bitline swing and SA nodes, which are drawn. Not tried in that attempt: the
   bias held between accesses (about 0.17 pJ), bitlines precharged lower or a read wordline
   below VDD, a lighter SA tail (these three with the slice redrawn).
 - **Read energy, lean column attempt 3 (scratch, not landed): no route under 5 pJ on the present
   architecture.** Copies of read_energy's deck (tt, build/re_base) and read_timing's (FAST,
   build/rt_base and build/rt_all) at 5a6edaa, each with one change in its cells, 2026-12-26
-  (ngspice by hand, outside the repository):
+  (ngspice run directly, outside the repository):
   the kill inverters twice as wide, 5.446 pJ (bitline precharge 0.725 -> 0.695); with the WL
   driver's NMOS 4 -> 8 um too, 5.456 (0.658, decoder +0.023): the pulse cannot end much earlier
   without the runt above. The WL drivers' PMOS on an ideal rail below VDD, its charge counted as
@@ -184,7 +184,7 @@ Each failure met while designing, with its cause and its fix, block by block.
 - **wake read one word wrong at sf_cold in CI (8 bits: word 25 read 0x00 for 0xFF).** Cause: the
   loosened step control (trtol 14, device bypass) that the bit-error decks had taken to save CI
   time; the same deck with the default step control reads every word right (wake, sf_cold, run
-  by hand on CI's deck). Fix: wake keeps the defaults; array_rw and half_select keep the looser
+  directly on CI's deck). Fix: wake keeps the defaults; array_rw and half_select keep the looser
   control, which read right in all their CI runs (26 and 14), but they rest on it.
 - **Read energy of the lean column, control and timer: 5.99 to 5.58 pJ, unmet (goal about 1 pJ off the
   two).** Change: the D flops on a clock of their own, CKD = CLK.WE.SLPB, with WE from the WE
@@ -379,11 +379,11 @@ Each failure met while designing, with its cause and its fix, block by block.
 - **array_rw read word 29 as 0xFF for 0x5D at the ff, 125 C, 1.62 V crossing (FAST, pattern 2:
   3 bits).** Cause: the loosened step control of the bit-error decks (trtol 14, device bypass),
   as in wake at sf_cold: the same deck and extraction with the default step control reads every
-  word right (0 bits; 740 s of analysis against 444 s), run by hand in build/diag. Fix: none in
+  word right (0 bits; 740 s of analysis against 444 s), run directly in build/diag. Fix: none in
   the design; array_rw still rests on the loose control, listed open in doc/design_review.rst.
 - **array_rw read word 24 (row 12 of the drawn slice) as 0x07 for 0xF8 at sf_cold, FAST,
   pattern 2: 8 bits.** The word read is the complement that the cells held before word 24 was
   written (cycle 33, followed at once by a read of row 3 on the same column). Cause: the
   loosened step control again: the same deck and extraction with the default control reads every
-  word right (0 bits; 1,310 s of analysis against 616 s), run by hand. Fix: none in the design;
+  word right (0 bits; 1,310 s of analysis against 616 s), run directly. Fix: none in the design;
   listed open with L1.

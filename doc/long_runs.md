@@ -23,7 +23,7 @@ committed).
 1. **mc-long, cell** (group `cell`): snm and write_margin, 1,000 samples at each of the five
    corners, `signoff sim signoff/tittle_ram.toml snm write_margin --corner
    tt,ss_hot,ff_hot,sf_cold,fs_hot --samples 1000 -j 4` (the recipe of `make mc-long PART=cell`,
-   started by hand before the target was committed), 13:02 to 13:52 UTC. Every sample gave a
+   started as a direct command before the target was committed), 13:02 to 13:52 UTC. Every sample gave a
    figure; no row missed.
 2. **array-extracted, crossings** (24 runs asked): the three crossings inside the ranges (ss -40 C
    1.62 V, ff -40 C 1.98 V, ff 125 C 1.62 V) in both settings and the two 1.45 V ones in SAFE,
@@ -31,7 +31,7 @@ committed).
    array-extracted PART=crossings CORES=1` does), 13:52 to 15:17. All 24 gave a figure; **one
    missed: 3 bits at ff 125 C 1.62 V, FAST, pattern 2** (word 29 read 0xFF for 0x5D). The same
    deck and extraction with the default step control in place of the decks' loosened one (trtol
-   14, bypass) reads every word right: 0 bits, 740 s of analysis against 444 s (run by hand,
+   14, bypass) reads every word right: 0 bits, 740 s of analysis against 444 s (run directly,
    build/diag; review case L1). The ff -40 C 1.98 V runs take 21 to 26 minutes each, three times
    the others.
 3. **array-extracted, corners, pattern 2** (10 runs asked, 4 ran): ff_hot FAST and SAFE,
@@ -39,7 +39,7 @@ committed).
    **sf_cold FAST missed: 8 bits**, word 24 (row 12, the drawn slice) read 0x07 for 0xF8, the
    complement that its cells held before it was written (review case L2). The same deck and
    extraction with the default step control reads every word right: 0 bits, 1,310 s of analysis
-   against 616 s (run by hand after the target's runs, 15:34 to 16:00 UTC, beside CI). The
+   against 616 s (run directly after the target's runs, 15:34 to 16:00 UTC, beside CI). The
    other three read every word right.
 4. **mc-long, SA** (group `sa`, then `sa-seed2`): what time was left, 6 samples at each corner
    (seed 1) and 4 more (`MC_SEED=2`, samples 20001 to 20004), 15:19 to 15:32. Samples 1 to 6 at
