@@ -64,8 +64,10 @@ Run: `.ci/run` on a clean clone of commit 69bbdd7 with an empty HOME, 2026-12-26
 cores: spec rows 2640 s, planted faults 186 s). The slice's sign-off: SIGNOFF PASS. The macro's:
 SIGNOFF OPEN, its one failed item the pending row read_energy (5.47 pJ, after the lean column's
 three attempts, doc/failures.md); every other row and goal is met and every planted fault
-caught. The commit after it changes README.md and doc/ (the datasheet's plots redrawn from this
-run by `make plots`) and signoff/pending's reason text; no device, source, measure or limit.
+caught. The commits after it change README.md and doc/ (the datasheet's plots redrawn from this
+run by `make plots`; `make mc-long` on the lean column, doc/long_runs.md) and signoff/pending
+(a reason's text, and the mc-long row, which that run cleared); no device, source, measure or
+limit. The whole `.ci/run` was not repeated on them.
 
 ## The drawn column slice
 

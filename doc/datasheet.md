@@ -89,9 +89,10 @@ mV. Read SNM with the wordline on and both bitlines at VDD; write margin is the 
 rising from 0 V, at which the cell no longer flips. In the specification's form (worst mean
 less four times the worst sigma over the corners): read SNM 346 mV (limit 60), write margin
 427 mV (limit 100), with the lean column's cell (access 0.42/0.3 um). The read butterfly at tt with its square: doc/snm_butterfly_tt.png.
-The long Monte Carlo run (`make mc-long`, 1,000 samples a corner, schematic, doc/long_runs.md)
-was made on the cell before the lean column (access 0.55/0.2 um): read SNM mean - 4 sigma 290 mV at
-worst (sf_cold) and write margin 506 mV (fs_hot); it has not been run on the present cell.
+The long Monte Carlo run (`make mc-long`, 1,000 samples a corner, schematic, doc/long_runs.md,
+2026-12-26 on the present cell): read SNM 347.9 mV and write margin 420.6 mV in the same form,
+least samples 353.8 mV (sf_cold) and 425 mV (fs_hot). The SA's offset over 1,000 samples a
+corner: sigma 11.5 mV at most (ff_hot; limit 12.5), abs(mean) + 4 sigma 47.2 mV (limit 50).
 
 ## Standby and energy
 

@@ -73,9 +73,10 @@ finished; the tables read each run's own log.
   CI run of 909ab4b (README, Results). They were not rerun.
 - **Pattern 2 at tt and ss_hot, FAST**: CI's row address_pattern runs these (0 bits, 909ab4b).
 - **Pattern 2 at tt, ss_hot, sf_cold and fs_hot, SAFE**: no time was left before 15:35.
-- **sa_offset at 1,000 samples a corner**: 400 ran at tt (item 5) and 10 at each other corner
-  (item 4); at about 12 s of a core a sample, 1,000 at five corners is some 1,000 core-minutes,
-  more than the whole window. CI's 100 samples at tt and ss_hot (sigma 7.38 and 7.18 mV) and the
+- **sa_offset at 1,000 samples a corner**, on that design: 400 ran at tt (item 5) and 10 at each
+  other corner (item 4); at about 12 s of a core a sample, 1,000 at five corners is some 1,000
+  core-minutes, more than the whole window. The lean column's design has them all (the last
+  section). CI's 100 samples at tt and ss_hot (sigma 7.38 and 7.18 mV) and the
   400 at tt stay the SA's figures.
 
 ## What the results say
@@ -207,3 +208,47 @@ control, timer and decoder carry the trims.
 | ss_hot SAFE, pattern 2 | f898bfb | 0 | 527 s |
 | sf_cold SAFE, pattern 2 | f898bfb | 0 | 696 s |
 | fs_hot SAFE, pattern 2 | f898bfb | 0 | 516 s |
+
+## mc-long on the lean column (2026-12-26)
+
+The cell and the SA both changed with the lean column (access device 0.42/0.3, the StrongARM at
+2/3 of its area), so the tables above are of the earlier design. `make mc-long PART=all CORES=8`
+ran again, all eight cores to itself: the cell group (snm and write_margin, 1,000 samples at each
+of the five corners) from 06:01 to 06:17 UTC, then the SA group (sa_offset, 1,000 samples at each
+corner) from 06:17 to 07:24. The cells are those of 5a6edaa in both (the .run files name the
+HEAD when each group started; the commits between changed docs only). Every sample gave a
+figure, and every row met:
+
+- Cell: read SNM, the goal's form over the five corners (worst mean less 4 x worst sigma) 381.4 -
+  4 x 8.38 = 347.9 mV against 60, least sample 353.8 mV (sf_cold); write margin 514.8 - 4 x 23.55
+  = 420.6 mV against 100, least sample 425 mV (fs_hot). CI's 100 samples give 346.0 and 427.0.
+- SA: sigma 8.9 to 11.5 mV (at most 12.5), the largest at ff_hot, a corner CI's rows do not run
+  (they take tt and ss_hot, 10.29 and 9.92 mV on 100 samples); abs(mean) + 4 sigma 47.2 mV at
+  ff_hot against 50, and 40.7 over tt and ss_hot (CI's 100 samples there: 43.2 and 41.3). No
+  search ended at its bound in 5,000 samples; latch memory 1.17 mV at most (ff_hot), against 5.
+
+`python3 tools/long_runs.py` on these out folders (build/mc_long; its array table is empty here,
+since build/array_extracted was not rerun):
+
+| out folder | commit | start (UTC) | end (UTC) | cores | exit | signoff's rows |
+|---|---|---|---|---|---|---|
+| build/mc_long/cell | 49cb26f | 2026-12-26 06:01:31 | 2026-12-26 06:16:38 | 8 | 0 | 4 met, 0 missed |
+| build/mc_long/sa | e6cf484 | 2026-12-26 06:16:38 | 2026-12-26 07:24:26 | 8 | 0 | 4 met, 0 missed |
+
+| group | bench | figure | corner | samples | failed | mean | sigma | mean - 4 sigma | abs(mean) + 4 sigma | least | greatest | signoff's mean / sigma | netlist |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| cell | snm | read_snm_mv | tt | 1000 | 0 | 454.96 | 7.82 | 423.68 |  | 426.08 | 475.39 | 454.96 / 7.82 | schematic |
+| cell | snm | read_snm_mv | ss_hot | 1000 | 0 | 418.70 | 7.88 | 387.17 |  | 389.82 | 438.77 | 418.70 / 7.88 | schematic |
+| cell | snm | read_snm_mv | ff_hot | 1000 | 0 | 419.20 | 8.38 | 385.67 |  | 386.71 | 442.56 | 419.20 / 8.38 | schematic |
+| cell | snm | read_snm_mv | sf_cold | 1000 | 0 | 381.41 | 7.34 | 352.07 |  | 353.77 | 400.67 | 381.41 / 7.34 | schematic |
+| cell | snm | read_snm_mv | fs_hot | 1000 | 0 | 435.95 | 8.05 | 403.76 |  | 406.79 | 457.14 | 435.95 / 8.05 | schematic |
+| cell | write_margin | write_margin_mv | tt | 1000 | 0 | 720.51 | 23.49 | 626.54 |  | 633.00 | 785.00 | 720.51 / 23.49 | schematic |
+| cell | write_margin | write_margin_mv | ss_hot | 1000 | 0 | 574.34 | 23.40 | 480.73 |  | 485.00 | 639.00 | 574.34 / 23.40 | schematic |
+| cell | write_margin | write_margin_mv | ff_hot | 1000 | 0 | 780.10 | 18.10 | 707.69 |  | 707.00 | 833.00 | 780.10 / 18.10 | schematic |
+| cell | write_margin | write_margin_mv | sf_cold | 1000 | 0 | 725.39 | 23.26 | 632.34 |  | 639.00 | 791.00 | 725.39 / 23.26 | schematic |
+| cell | write_margin | write_margin_mv | fs_hot | 1000 | 0 | 514.77 | 23.55 | 420.59 |  | 425.00 | 579.00 | 514.77 / 23.55 | schematic |
+| sa | sa_offset | sa_offset_mv | tt | 1000 | 0 | -1.02 | 9.93 | -40.74 | 40.74 | -31.05 | 31.54 | -1.02 / 9.93 | schematic |
+| sa | sa_offset | sa_offset_mv | ss_hot | 1000 | 0 | -0.72 | 9.61 | -39.16 | 39.16 | -30.18 | 30.57 | -0.72 / 9.61 | schematic |
+| sa | sa_offset | sa_offset_mv | ff_hot | 1000 | 0 | -1.30 | 11.48 | -47.23 | 47.23 | -35.35 | 40.33 | -1.30 / 11.48 | schematic |
+| sa | sa_offset | sa_offset_mv | sf_cold | 1000 | 0 | -0.97 | 8.89 | -36.52 | 36.52 | -28.61 | 27.15 | -0.97 / 8.89 | schematic |
+| sa | sa_offset | sa_offset_mv | fs_hot | 1000 | 0 | -0.58 | 9.74 | -39.54 | 39.54 | -30.66 | 32.81 | -0.58 / 9.74 | schematic |
